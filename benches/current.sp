@@ -1,0 +1,35 @@
+* mean supply current of the comparator over whole conversions at 100 ks/s
+.include input_array.spice
+.param vref=3.0 tcycle=1000n period={10*tcycle}
+.param tpre=100n taz=120n gap1=400n gap2=300n tclr=150n tlatch=600n wlat=150n tedge=2n
+
+vsup vdd 0 {vdd}
+vvref vref 0 {vref}
+vin vin 0 1.8
+.ic v(out)=0
+
+* phases of every conversion
+vpre pre_n 0 pulse({vdd} 0 0 {tedge} {tedge} {tpre} {period})
+vaz1 az1 0 pulse(0 {vdd} {taz} {tedge} {tedge} {tcycle-taz} {period})
+vaz2 az2 0 pulse(0 {vdd} 0 {tedge} {tedge} {tcycle+gap1} {period})
+vaz3 az3 0 pulse(0 {vdd} 0 {tedge} {tedge} {tcycle+gap1+gap2} {period})
+vwin window 0 pulse(0 1 {2*tcycle} {tedge} {tedge} {8*tcycle-tedge} {period})
+vtick clamp 0 pulse(0 1 0 {tedge} {tedge} {tclr} {tcycle})
+vtock strobe 0 pulse(0 1 {tlatch} {tedge} {tedge} {wlat} {tcycle})
+bclr clr 0 v={vdd}*v(clamp)*v(window)
+blat lat 0 v={vdd}*v(strobe)*v(window)
+
+* array swung by a full d7 step in every bit cycle
+vswing swing 0 pulse(0 1 0 {tedge} {tedge} {tcycle} {2*tcycle})
+bc1 c1 0 v=v(vin)*(1-v(window))
+bd7 d7 0 v=v(vref)*v(swing)*v(window)
+xarray x c1 d7 0 0 0 0 0 0 input_array
+xdut vdd 0 x pre_n az1 az2 az3 clr lat out comparator
+
+.control
+tran 2n 20u
+meas tran supply avg i(vsup) from=10u to=20u
+let supply_ua = -supply * 1e6
+print supply_ua
+.endc
+.end

@@ -1,0 +1,40 @@
+* charge held on x across eight bit cycles of the comparator
+.include input_array.spice
+.param vref=3.0 tcycle=800n
+.include phases.inc
+
+vsup vdd 0 {vdd}
+vvref vref 0 {vref}
+vin vin 0 1.8
+.ic v(out)=0
+
+* trials of a conversion of 0.6 vref, then the array back in its sampling state
+.param tback={10*tcycle} tstep={10*tcycle+500n}
+vback back 0 pwl 0 0 {tback} 0 {tback+tedge} 1
+vd7 d7s 0 pwl 0 0 {2*tcycle} 0 {2*tcycle+tedge} 1
+vd6 d6s 0 pwl 0 0 {3*tcycle} 0 {3*tcycle+tedge} 1 {4*tcycle} 1 {4*tcycle+tedge} 0
+vd5 d5s 0 pwl 0 0 {4*tcycle} 0 {4*tcycle+tedge} 1 {5*tcycle} 1 {5*tcycle+tedge} 0
+vd4 d4s 0 pwl 0 0 {5*tcycle} 0 {5*tcycle+tedge} 1
+vd3 d3s 0 pwl 0 0 {6*tcycle} 0 {6*tcycle+tedge} 1
+vtap taps 0 pwl 0 0 {7*tcycle} 0 {7*tcycle+tedge} 0.5 {8*tcycle} 0.5 {8*tcycle+tedge} 0.25 {9*tcycle} 0.25 {9*tcycle+tedge} 0.125 {tstep} 0.125
+bc1 c1 0 v=v(vin)*(1-v(conv)+v(back))
+bd7 d7 0 v=v(vref)*v(d7s)*(1-v(back))
+bd6 d6 0 v=v(vref)*v(d6s)*(1-v(back))
+bd5 d5 0 v=v(vref)*v(d5s)*(1-v(back))
+bd4 d4 0 v=v(vref)*v(d4s)*(1-v(back))
+bd3 d3 0 v=v(vref)*v(d3s)*(1-v(back))
+bl lsb 0 v=v(vref)*v(taps)*((1-v(back))+(time>{tstep})*1)
+xarray x c1 d7 d6 d5 d4 d3 lsb 0 input_array
+xdut vdd 0 x pre_n az1 az2 az3 clr lat out comparator
+
+.control
+tran 1n 9000n
+meas tran xrel find v(x) at=1590n
+meas tran xback find v(x) at=8400n
+meas tran xstep find v(x) at=8900n
+let residue_per_lsb_mv = abs(xstep - xback) * 1000
+let drift_lsb = abs(xback - xrel) / abs(xstep - xback)
+print residue_per_lsb_mv
+print drift_lsb
+.endc
+.end

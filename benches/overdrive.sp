@@ -1,0 +1,52 @@
+* fine decision of the comparator straight after a first trial 64 LSB to the other side
+.include input_array.spice
+.param vref=3.0 tcycle=800n
+.include phases.inc
+
+vsup vdd 0 {vdd}
+vvref vref 0 {vref}
+vin vin 0 1.5
+vkeep keep 0 1
+vsecond second 0 pwl 0 0 {tconv+tcycle} 0 {tconv+tcycle+tedge} 1
+
+* trial of d7, then of d6 with d7 kept or cleared
+bc1 c1 0 v=v(vin)*(1-v(conv))
+bd7 d7 0 v=v(vref)*(v(conv)-v(second)*(1-v(keep)))
+bd6 d6 0 v=v(vref)*v(second)
+xarray x c1 d7 d6 0 0 0 0 0 input_array
+xdut vdd 0 x pre_n az1 az2 az3 clr lat out comparator
+
+.control
+let lsb = @vvref[dc] / 256
+foreach keep 1 0
+  alter vkeep dc = $keep
+  let lo = (62 + 128 * $keep) * lsb
+  if $keep > 0
+    set series = high
+  else
+    set series = low
+  end
+  let hi = lo + 4 * lsb
+  echo bounds $series $&lo $&hi
+  let k = 0
+  while k < 9
+    let mid = (lo + hi) / 2
+    alter vin dc = $&mid
+    tran 1n 3200n
+    meas tran xrel find v(x) at=1590n
+    meas tran xtrial find v(x) at=2990n
+    meas tran decision find v(out) at=3190n
+    let supply = @vsup[dc]
+    let dx = xtrial - xrel
+    echo trial $series $&k $&mid $&dx $&decision $&supply
+    if decision > supply / 2
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let k = k + 1
+  end
+end
+echo range 0 $&@vvref[dc]
+.endc
+.end

@@ -1,0 +1,11 @@
+* phases of the comparator: precharge of x, ordered release, clamp and latch in every bit cycle
+.param tpre=100n taz=120n gap1=400n gap2=300n tclr=150n tlatch=600n wlat=150n tedge=2n
+.param trel1={tcycle} trel2={tcycle+gap1} trel3={tcycle+gap1+gap2} tconv={2*tcycle}
+
+vpre pre_n 0 pwl 0 0 {tpre} 0 {tpre+tedge} {vdd}
+vaz1 az1 0 pwl 0 0 {taz} 0 {taz+tedge} {vdd} {trel1} {vdd} {trel1+tedge} 0
+vaz2 az2 0 pwl 0 {vdd} {trel2} {vdd} {trel2+tedge} 0
+vaz3 az3 0 pwl 0 {vdd} {trel3} {vdd} {trel3+tedge} 0
+vclr clr 0 pulse(0 {vdd} {tconv} {tedge} {tedge} {tclr} {tcycle})
+vlat lat 0 pulse(0 {vdd} {tconv+tlatch} {tedge} {tedge} {wlat} {tcycle})
+vconv conv 0 pwl 0 0 {tconv} 0 {tconv+tedge} 1
