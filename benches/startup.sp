@@ -32,16 +32,8 @@ meas tran ramp_held avg i(vsup) from=15u to=20u
 let held_ua = -ramp_held * 1e6
 let fast_ua = $fast
 let slow_ua = $slow
-let supply_ua = fast_ua
-if slow_ua < supply_ua
-  let supply_ua = slow_ua
-end
-if held_ua < supply_ua
-  let supply_ua = held_ua
-end
 print fast_ua
 print slow_ua
 print held_ua
-print supply_ua
 .endc
 .end

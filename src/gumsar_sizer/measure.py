@@ -148,7 +148,28 @@ def overdrive(log):
     return {"high_lsb": figures["high"], "low_lsb": figures["low"], "residual_lsb": max(figures.values())}
 
 
-BENCHES = {"offset": offset, "release": release, "overdrive": overdrive}
+def printed(path, names):
+    """The last value that the deck printed as 'name = number' for each name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such log")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and words[0] in names:
+            found[words[0]] = _number(words[2], line)
+    if missing := [name for name in names if name not in found]:
+        raise MeasureError(f"{path}: no value for {', '.join(missing)}")
+    return found
+
+
+def startup(log):
+    """Least supply current after the fast ramp, the slow ramp and the start from the bias held off."""
+    found = printed(log, ("fast_ua", "slow_ua", "held_ua"))
+    return {"supply_ua": min(found.values())}
+
+
+BENCHES = {"offset": offset, "release": release, "overdrive": overdrive, "startup": startup}
 
 
 def main(argv=None):

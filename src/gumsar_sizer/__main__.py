@@ -1,0 +1,5 @@
+import sys
+
+from gumsar_sizer.cli import main
+
+sys.exit(main())

@@ -1,0 +1,60 @@
+import argparse
+import importlib
+import sys
+
+import yaml
+
+from gumsar_sizer import __version__, netlist
+
+
+class CommandError(Exception):
+    pass
+
+
+def load_layout():
+    try:
+        return importlib.import_module("gumsar_sizer.layout")
+    except ModuleNotFoundError as error:
+        if error.name != "gumsar_sizer.layout":
+            raise
+        raise CommandError("the layout generator gumsar_sizer.layout is missing from this tree") from None
+
+
+def run_netlist(arguments):
+    for path in netlist.write(arguments.sizes, arguments.out):
+        print(path)
+
+
+def run_layout(arguments):
+    layout = load_layout()
+    if not callable(getattr(layout, "build", None)):
+        raise CommandError("gumsar_sizer.layout has no build function")
+    layout.build(arguments.name, arguments.sizes, arguments.out)
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="gumsar-sizer")
+    top.add_argument("--version", action="version", version=f"%(prog)s {__version__}")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("netlist", help="write the cell netlists from the sizes")
+    command.add_argument("--sizes", default="design/sizes.yaml")
+    command.add_argument("--out", default="build/netlist")
+    command.set_defaults(run=run_netlist)
+
+    command = commands.add_parser("layout", help="draw one cell and write its GDS")
+    command.add_argument("name")
+    command.add_argument("--sizes", default="design/sizes.yaml")
+    command.add_argument("--out", default="build")
+    command.set_defaults(run=run_layout)
+    return top
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except (CommandError, OSError, RuntimeError, ValueError, yaml.YAMLError) as error:
+        print(f"gumsar-sizer {arguments.command}: {error}", file=sys.stderr)
+        return 1
+    return 0

@@ -1,0 +1,193 @@
+import pytest
+
+from gumsar_sizer import measure
+
+VREF = 3.0
+LSB = VREF / 256
+SLOPE = -0.43
+
+
+def bisection_log(threshold, steps=14, low=0.0, high=VREF, series="mid", x_zero=None, supply=3.3, bounds=False):
+    """A log as the benches echo it, for a comparator that flips at threshold and an X that returns at x_zero."""
+    x_zero = threshold if x_zero is None else x_zero
+    lines = [f"bounds {series} {low} {high}"] if bounds else []
+    for k in range(steps):
+        middle = (low + high) / 2
+        above = middle > threshold
+        lines.append(f"trial {series} {k} {middle:.10g} {SLOPE * (middle - x_zero):.6g} {supply if above else 0.0} {supply}")
+        if above:
+            high = middle
+        else:
+            low = middle
+    return lines
+
+
+def write(tmp_path, lines, span=(0.0, VREF)):
+    path = tmp_path / "run.log"
+    path.write_text("\n".join(lines + [f"range {span[0]} {span[1]}"]) + "\n")
+    return path
+
+
+def test_offset_finds_the_flip(tmp_path):
+    figures = measure.offset(write(tmp_path, bisection_log(1.5 + 0.2 * LSB)))
+    assert figures["flip_found"] == 1
+    assert figures["residual_lsb"] == pytest.approx(0.2, abs=0.01)
+    assert figures["comp_residual_lsb"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_offset_below_mid_scale_reads_positive(tmp_path):
+    figures = measure.offset(write(tmp_path, bisection_log(1.5 - 0.3 * LSB)))
+    assert figures["residual_lsb"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_comparator_residual_apart_from_the_array(tmp_path):
+    log = bisection_log(1.5 + 0.5 * LSB, x_zero=1.5 + 0.4 * LSB)
+    figures = measure.offset(write(tmp_path, log))
+    assert figures["residual_lsb"] == pytest.approx(0.5, abs=0.01)
+    assert figures["comp_residual_lsb"] == pytest.approx(0.1, abs=0.01)
+
+
+@pytest.mark.parametrize("threshold, end", [(-1.0, 0.0), (4.0, VREF)])
+def test_no_flip_gives_the_distance_to_the_range_end(tmp_path, threshold, end):
+    figures = measure.offset(write(tmp_path, bisection_log(threshold)))
+    assert figures["flip_found"] == 0
+    assert figures["flip_v"] == end
+    assert figures["residual_lsb"] == pytest.approx(128)
+    assert figures["comp_residual_lsb"] == pytest.approx(128)
+
+
+def test_decision_level_just_either_side_of_half_supply(tmp_path):
+    lines = bisection_log(1.5 + 0.2 * LSB)
+    first = lines[0].split()
+    first[5] = str(1.65 - 1e-3)
+    below = measure.offset(write(tmp_path, [" ".join(first)] + lines[1:]))
+    assert below["flip_found"] == 1
+    first[5] = str(1.65 + 1e-3)
+    with pytest.raises(measure.MeasureError, match="does not follow the bisection"):
+        measure.offset(write(tmp_path, [" ".join(first)] + lines[1:]))
+
+
+def test_trial_just_off_the_bisection_fails(tmp_path):
+    lines = bisection_log(1.5 + 0.2 * LSB)
+    words = lines[3].split()
+    inside = float(words[3]) + 1e-6
+    words[3] = f"{inside:.10g}"
+    measure.offset(write(tmp_path, lines[:3] + [" ".join(words)] + lines[4:]))
+    words[3] = f"{inside + 1e-4:.10g}"
+    with pytest.raises(measure.MeasureError, match="does not follow the bisection"):
+        measure.offset(write(tmp_path, lines[:3] + [" ".join(words)] + lines[4:]))
+
+
+def test_x_return_uses_trials_just_inside_the_linear_span(tmp_path):
+    near = measure.Trial(1.5 + 15.9 * LSB, SLOPE * 15.9 * LSB, True)
+    far = measure.Trial(1.5 + 16.1 * LSB, 1.0, True)
+    centre = measure.Trial(1.5, 0.0, False)
+    assert measure.x_return([near, centre, far], 1.5, LSB) == pytest.approx(1.5, abs=1e-9)
+    with pytest.raises(measure.MeasureError, match="too few trials"):
+        measure.x_return([far, measure.Trial(1.5 - 16.1 * LSB, 0.0, False), centre], 1.5, LSB)
+
+
+def test_x_rising_with_the_input_fails(tmp_path):
+    lines = bisection_log(1.5)
+    flipped = []
+    for line in lines:
+        words = line.split()
+        words[4] = str(-float(words[4]))
+        flipped.append(" ".join(words))
+    with pytest.raises(measure.MeasureError, match="wrong way round"):
+        measure.offset(write(tmp_path, flipped))
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no trial lines"),
+    ("trial mid 0 1.5 0.0 3.3\nrange 0 3", "garbled"),
+    ("trial mid 0 1.5 zero 3.3 3.3\nrange 0 3", "not a number"),
+    ("trial mid 0 1.5 nan 3.3 3.3\nrange 0 3", "not a finite number"),
+    ("trial mid 1 1.5 0.0 3.3 3.3\nrange 0 3", "out of order"),
+    ("trial mid 0 1.5 0.0 3.3 3.3", "no input range"),
+    ("trial mid 0 1.5 0.0 3.3 0\nrange 0 3", "supply"),
+    ("trial other 0 1.5 0.0 3.3 3.3\nrange 0 3", "expected the series mid"),
+])
+def test_garbled_offset_logs_fail(tmp_path, text, message):
+    path = tmp_path / "run.log"
+    path.write_text(text + "\n")
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.offset(path)
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no such log"):
+        measure.offset(tmp_path / "absent.log")
+    assert measure.main(["offset", str(tmp_path / "absent.log")]) == 1
+
+
+def test_unknown_bench_is_refused():
+    assert measure.main(["weights"]) == 2
+
+
+def test_main_prints_figures(tmp_path, capsys):
+    assert measure.main(["offset", str(write(tmp_path, bisection_log(1.5 + 0.2 * LSB)))]) == 0
+    assert "residual_lsb = " in capsys.readouterr().out
+
+
+def release_log(design, sweep):
+    lines = []
+    for name, offset_lsb in [("design", design)] + [(f"s{spacing}", value) for spacing, value in sweep.items()]:
+        lines += bisection_log(1.5 + offset_lsb * LSB, steps=11, low=1.5 - 8 * LSB, high=1.5 + 8 * LSB,
+                               series=name, x_zero=1.5, bounds=True)
+    return lines
+
+
+def test_release_reports_design_and_sweep(tmp_path):
+    figures = measure.release(write(tmp_path, release_log(0.02, {100: 0.05, 1: 0.3})))
+    assert figures["residual_lsb"] == pytest.approx(0.02, abs=0.01)
+    assert figures["residual_100ns_lsb"] == pytest.approx(0.05, abs=0.01)
+    assert figures["residual_1ns_lsb"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_release_without_design_series_fails(tmp_path):
+    lines = [line for line in release_log(0.02, {100: 0.05}) if " design " not in line]
+    with pytest.raises(measure.MeasureError, match="expected the series design"):
+        measure.release(write(tmp_path, lines))
+
+
+def test_bounds_outside_the_range_fail(tmp_path):
+    lines = bisection_log(1.5, steps=11, low=-0.1, high=0.5, series="design", bounds=True)
+    with pytest.raises(measure.MeasureError, match="outside the input range"):
+        measure.release(write(tmp_path, lines))
+
+
+def overdrive_log(high, low):
+    lines = bisection_log((192 + high) * LSB, steps=9, low=190 * LSB, high=194 * LSB, series="high",
+                          x_zero=192 * LSB, bounds=True)
+    return lines + bisection_log((64 + low) * LSB, steps=9, low=62 * LSB, high=66 * LSB, series="low",
+                                 x_zero=64 * LSB, bounds=True)
+
+
+@pytest.mark.parametrize("high, low", [(0.05, 0.01), (0.01, 0.05)])
+def test_overdrive_takes_the_worse_sense_in_either_order(tmp_path, high, low):
+    figures = measure.overdrive(write(tmp_path, overdrive_log(high, low)))
+    assert figures["residual_lsb"] == pytest.approx(0.05, abs=0.008)
+    assert figures["high_lsb"] == pytest.approx(high, abs=0.008)
+    assert figures["low_lsb"] == pytest.approx(low, abs=0.008)
+
+
+def test_overdrive_needs_both_senses(tmp_path):
+    lines = [line for line in overdrive_log(0.01, 0.02) if " low " not in line]
+    with pytest.raises(measure.MeasureError, match="expected the series high, low"):
+        measure.overdrive(write(tmp_path, lines))
+
+
+@pytest.mark.parametrize("values, least", [((4.0, 4.5, 0.1), 0.1), ((0.1, 4.5, 4.0), 0.1), ((4.5, 0.1, 4.0), 0.1)])
+def test_startup_takes_the_least_current(tmp_path, values, least):
+    path = tmp_path / "run.log"
+    path.write_text("".join(f"{name} = {value}\n" for name, value in zip(("fast_ua", "slow_ua", "held_ua"), values)))
+    assert measure.startup(path)["supply_ua"] == least
+
+
+@pytest.mark.parametrize("text", ["fast_ua = 4.0\nslow_ua = 4.1\n", "fast_ua = 4.0\nslow_ua = 4.1\nheld_ua = fail\n"])
+def test_startup_missing_or_garbled_value_fails(tmp_path, text):
+    path = tmp_path / "run.log"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.startup(path)

@@ -1,0 +1,99 @@
+from pathlib import Path
+
+import pytest
+import yaml
+
+from gumsar_sizer import netlist
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZES = "design/sizes.yaml"
+KIT = "sky130_fd_pr__"
+ALLOWED = {"nfet_g5v0d10v5", "pfet_g5v0d10v5", "cap_mim_m3_1", "res_high_po"}
+UNIT = {"w": 1.0, "l": 0.5}
+
+
+@pytest.fixture
+def fresh(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    netlist.write(SIZES, tmp_path)
+    return tmp_path
+
+
+def instances(text):
+    return [line.split() for line in text.splitlines() if line and line[0] not in "*."]
+
+
+def split_card(fields):
+    start = next(k for k, token in enumerate(fields) if "=" in token)
+    return fields[start - 1], [token.split("=")[0].lower() for token in fields[start:]]
+
+
+@pytest.mark.parametrize("name", sorted(netlist.CELLS))
+def test_committed_netlist_is_current(fresh, name):
+    assert (ROOT / "netlist" / f"{name}.spice").read_text() == (fresh / f"{name}.spice").read_text()
+
+
+def test_first_line_names_generator(fresh):
+    first = (fresh / "comparator.spice").read_text().splitlines()[0]
+    assert first.startswith("*")
+    assert "gumsar_sizer.netlist" in first
+    assert SIZES in first
+
+
+def test_comparator_port_order(fresh):
+    text = (fresh / "comparator.spice").read_text()
+    subckt = [line.split() for line in text.splitlines() if line.lower().startswith(".subckt")]
+    assert subckt == [[".subckt", "comparator", "vdd", "vss", "x", "pre_n", "az1", "az2", "az3", "clr", "lat", "out"]]
+
+
+def test_only_allowed_kit_devices(fresh):
+    cards = instances((fresh / "comparator.spice").read_text())
+    assert cards
+    for fields in cards:
+        model, _ = split_card(fields)
+        assert model.startswith(KIT), fields
+        assert model.removeprefix(KIT) in ALLOWED, fields
+
+
+def test_no_multiplier(fresh):
+    for fields in instances((fresh / "comparator.spice").read_text()):
+        _, parameters = split_card(fields)
+        assert "m" not in parameters, fields
+
+
+# bad sizes files
+def test_missing_comparator_section(tmp_path):
+    sizes = tmp_path / "sizes.yaml"
+    sizes.write_text("capdac:\n  unit_cap_um: 3.0\n")
+    with pytest.raises(ValueError, match="comparator"):
+        netlist.write(sizes, tmp_path / "out")
+
+
+def test_missing_sizes_file(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        netlist.write(tmp_path / "absent.yaml", tmp_path / "out")
+
+
+def test_garbled_sizes_file(tmp_path):
+    sizes = tmp_path / "sizes.yaml"
+    sizes.write_text("comparator:\n  bias: {nmos: [w: 4.0\n  stages: -\n")
+    with pytest.raises(yaml.YAMLError):
+        netlist.write(sizes, tmp_path / "out")
+    assert not (tmp_path / "out").exists()
+
+
+# device checks
+@pytest.mark.parametrize("kind, nets", [("nfet", "d g s"), ("pfet", "d g s b b"), ("mim", "top"), ("res", "a b")])
+def test_wrong_net_count(kind, nets):
+    cell = netlist.Cell("probe", ("a",))
+    with pytest.raises(ValueError, match="nets"):
+        cell.add("m0", kind, nets, UNIT)
+    assert cell.devices == []
+
+
+def test_duplicate_device_name():
+    cell = netlist.Cell("probe", ("a",))
+    cell.add("m0", "nfet", "a g vss vss", UNIT)
+    with pytest.raises(ValueError, match="twice"):
+        cell.add("m0", "pfet", "a g vdd vdd", UNIT)
+    assert len(cell.devices) == 1

@@ -1,0 +1,49 @@
+# gumsar-sizer
+
+gumsar-sizer sizes an 8-bit charge-redistribution SAR ADC on SKY130 for least layout area, with every corner and mismatch inside the cost. It writes the cell netlists and the layout that the sizes imply and hands them to sign-off. The converter is built from 3.3 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5), cap_mim_m3_1 and res_high_po, and is laid out whole. The first cell in the tree is the auto-zeroed comparator.
+
+## Commands
+
+| Command | Action |
+|---|---|
+| `make` | builds every view from design/sizes.yaml: netlists in build/netlist, Magic scripts in build/layout and GDS in build/gds |
+| `make test` | creates the Python environment in .venv, runs the unit tests, the build and sign-off (this is what .ci/run calls) |
+| `make netlist` | rewrites the committed netlists in netlist/ from design/sizes.yaml |
+| `make clean` | removes build/ |
+
+The Python package can also be run alone, for example `gumsar-sizer netlist --sizes design/sizes.yaml --out build/netlist` or `gumsar-sizer layout comparator --out build`.
+
+## Requirements
+
+| Tool | Use |
+|---|---|
+| Python 3.11 or newer | the sizer and the netlist and layout writers (PyYAML, NumPy, pytest for the tests) |
+| ngspice | testbenches |
+| Magic | layout from the kit's device generators, extraction |
+| netgen | LVS |
+| KLayout | DRC |
+| sky130A PDK | under `$PDK_ROOT` |
+| `signoff` | sign-off of the built views |
+
+`make test` installs the Python packages. The other tools must already be on the PATH.
+
+## Sign-off
+
+`make test` runs `signoff run` on each configuration listed in the Makefile variable `CONFIGS` (now signoff/sar_adc.toml) and keeps its output in build/signoff-NAME.txt. The last line of that output is the verdict. Only SIGNOFF PASS means signed off. SIGNOFF OPEN means every failing item is listed with its reason in signoff/pending, and `make test` accepts it. SIGNOFF FAIL, SIGNOFF ERROR or a missing verdict fails `make test`.
+
+CACE is not installed, so the datasheet figures are taken from `signoff sim` on the same testbenches.
+
+## Layout of the tree
+
+| Folder | Contents |
+|---|---|
+| src/gumsar_sizer | the sizer, the netlist and layout writers and the command line |
+| design | design options and the sizes (sizes.yaml) from which every view is built |
+| netlist | generated cell netlists, the schematic side of LVS |
+| benches | ngspice testbenches and their post-processing for sign-off |
+| signoff | sign-off configurations, the copy of the locked limits and the pending list |
+| tests | pytest tests, with cases (inputs written by the project), fixtures (files taken from elsewhere) and faults (planted patches) |
+| doc | design review table, datasheets and the reference manual |
+| runs | short reports of runs made outside CI, each naming its command and commit |
+
+GDS, extraction output and waveforms are never committed.
