@@ -20,7 +20,7 @@ let k = 0
 while k < 14
   let mid = (lo + hi) / 2
   alter vin dc = $&mid
-  tran 1n 2400n
+  tran 1n 2400n 0 0.2n
   meas tran xrel find v(x) at=1590n
   meas tran xtrial find v(x) at=2190n
   meas tran decision find v(out) at=2390n

@@ -32,7 +32,7 @@ foreach keep 1 0
   while k < 9
     let mid = (lo + hi) / 2
     alter vin dc = $&mid
-    tran 1n 3200n
+    tran 1n 3200n 0 0.2n
     meas tran xrel find v(x) at=1590n
     meas tran xtrial find v(x) at=2990n
     meas tran decision find v(out) at=3190n

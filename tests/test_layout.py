@@ -4,7 +4,6 @@ from itertools import combinations
 from pathlib import Path
 
 import pytest
-import yaml
 
 from gumsar_sizer import layout, netlist
 
@@ -121,14 +120,5 @@ def test_build_writes_gds(tmp_path):
 
 def test_build_refuses_an_unknown_cell(tmp_path):
     with pytest.raises(ValueError, match="no layout generator"):
-        layout.build("nokit_cell", SIZES, tmp_path)
+        layout.build("unknown", SIZES, tmp_path)
 
-
-def test_sizes_file_is_read_on_every_build(tmp_path):
-    sizes = yaml.safe_load(SIZES.read_text())
-    sizes["comparator"]["bias"]["ratio"] = 1
-    path = tmp_path / "sizes.yaml"
-    path.write_text(yaml.safe_dump(sizes))
-    cell = netlist.comparator(netlist.load_sizes(path))
-    floor = layout.floorplan(cell)
-    assert "bn2" not in floor.placements

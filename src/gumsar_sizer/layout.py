@@ -15,6 +15,9 @@ RESISTOR_GENERATORS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5
 
 MAGIC_TIMEOUT = 600
 
+# the least area is sought among floorplans whose sides differ by at most this ratio
+MAX_ASPECT = 4.0
+
 
 def units(length):
     return int(round(length / UNIT))
@@ -42,7 +45,7 @@ TRUNK_PITCH = units(0.6)
 CHANNEL_MARGIN = units(0.5)
 ROW_GAP = units(1.0)
 FAMILY_GAP = units(1.0)
-CAP_GAP = units(0.6)
+CAP_GAP = units(1.5)
 PLATE_HALF = units(0.15)
 MIM_CLEARANCE = units(1.25)
 
@@ -168,7 +171,7 @@ def mim_footprint(device, facing="up"):
     half_y = units(device.l / 2 + 0.2)
     fixed = (-half_x, -half_y, half_x, half_y)
 
-    # the kit wants 1.2 um from the bottom plate to other metal3, which the tracks are
+    # the tracks are metal3, which must keep 1.2 um from the bottom plate
     outline = (-half_x, -half_y - MIM_CLEARANCE, half_x, half_y + MIM_CLEARANCE)
     pins = [Pin(device.pin("top"), units(-0.73), units(device.l / 2 - 0.2), "top"),
             Pin(device.pin("bottom"), units(device.w / 2 - 0.11), 0, "plate")]
@@ -300,13 +303,13 @@ def plan(cell, width, share=True):
                 continue
         stacks.append((low, high))
 
-    unit_pins = []
+    stack_pins = []
     for low, high in stacks:
-        unit_pins.append((row_pins(low) if low else [], row_pins(high) if high else []))
+        stack_pins.append((row_pins(low) if low else [], row_pins(high) if high else []))
 
     # nets that reach more than one channel ride a trunk on the left
     channels = {}
-    for index, (low, high) in enumerate(unit_pins):
+    for index, (low, high) in enumerate(stack_pins):
         for pin in low + high:
             channels.setdefault(pin.net, set()).add(index)
     shared = [net for net in cell.nets() if len(channels.get(net, ())) > 1]
@@ -323,7 +326,7 @@ def plan(cell, width, share=True):
 
     # tracks of each channel
     channel_tracks = []
-    for index, (low, high) in enumerate(unit_pins):
+    for index, (low, high) in enumerate(stack_pins):
         spans = {}
         for pin in low + high:
             left, right = spans.get(pin.net, (pin.x, pin.x))
@@ -354,7 +357,7 @@ def plan(cell, width, share=True):
         start = y
         if low:
             lift = y - min(dy + fp.outline[1] for fp, (dx, dy) in low)
-            put(low, unit_pins[index][0], index, lift)
+            put(low, stack_pins[index][0], index, lift)
             y = max(dy + fp.outline[3] for fp, (dx, dy) in low) + lift
         spans, tracks, count, joins = channel_tracks[index]
         base = y + CHANNEL_MARGIN + TRACK_HALF
@@ -364,7 +367,7 @@ def plan(cell, width, share=True):
             y = base + (count - 1) * TRACK_PITCH + TRACK_HALF + CHANNEL_MARGIN
         if high:
             lift = y - min(dy + fp.outline[1] for fp, (dx, dy) in high)
-            put(high, unit_pins[index][1], index, lift)
+            put(high, stack_pins[index][1], index, lift)
             y = max(dy + fp.outline[3] for fp, (dx, dy) in high) + lift + ROW_GAP
         floor.rows.append((um(start), um(y), count))
 
@@ -373,7 +376,7 @@ def plan(cell, width, share=True):
     def rect(layer, x0, y0, x1, y1):
         shapes.append((layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
-    for index, (low, high) in enumerate(unit_pins):
+    for index, (low, high) in enumerate(stack_pins):
         for pin in low + high:
             ty = track_y[index, pin.net]
             x, py = pin.x, pin.y
@@ -416,7 +419,7 @@ def plan(cell, width, share=True):
 
     # labels sit on the first track of each named net
     for net in list(cell.ports) + [net for net in PROBES if net not in cell.ports]:
-        found = [(index, pin.x) for index, (low, high) in enumerate(unit_pins)
+        found = [(index, pin.x) for index, (low, high) in enumerate(stack_pins)
                  for pin in low + high if pin.net == net]
         if not found:
             continue
@@ -442,7 +445,8 @@ def floorplan(cell, width=None):
         for share in (True, False):
             trial = widest + (total - widest) * k // 40
             candidate = plan(cell, trial, share)
-            score = (round(candidate.area, 3), abs(candidate.width - candidate.height))
+            aspect = max(candidate.width, candidate.height) / min(candidate.width, candidate.height)
+            score = (aspect > MAX_ASPECT, round(candidate.area, 3), aspect)
             if best is None or score < best[0]:
                 best = (score, candidate)
     return best[1]

@@ -85,6 +85,9 @@ def comparator(sizes):
         cell.add(f"bn{k + 1}", "nfet", "pb nb rs vss", bias["nmos"], "bias")
     cell.add("bp0", "pfet", "pb pb vdd vdd", bias["pmos"], "bias")
     cell.add("bp1", "pfet", "nb pb vdd vdd", bias["pmos"], "bias")
+    for k in range(int(bias["decoupling"]["count"])):
+        side = float(bias["decoupling"]["side_um"])
+        cell.add(f"bc{k}", "mim", "pb vdd", {"w": side, "l": side}, "bias")
     segments = int(bias["resistor"]["segments"])
     taps = ["rs"] + [f"rs{k + 1}" for k in range(segments - 1)] + ["vss"]
     for k in range(segments):
@@ -111,16 +114,28 @@ def comparator(sizes):
         if k < len(stages):
             side = float(stage["coupling_um"])
             cell.add(f"cc{k}", "mim", (f"i{k + 1}", out), {"w": side, "l": side}, "preamplifier")
+            side = float(stage["ground_um"])
+            cell.add(f"cg{k}", "mim", (f"i{k + 1}", "vss"), {"w": side, "l": side}, "preamplifier")
     last = f"o{len(stages)}"
 
     # latch reference
     cell.add("rn", "nfet", "vr vr vss vss", size["replica"]["nmos"], "latch")
     cell.add("rp", "pfet", "vr pb vdd vdd", size["replica"]["load"], "latch")
 
+    # isolating pair, so that the kickback of the latch lands on two equal low-impedance nodes
+    cell.add("dn0", "nfet", ("a1", last, "ta", "vss"), latch["pair"], "latch")
+    cell.add("dn1", "nfet", "a2 vr ta vss", latch["pair"], "latch")
+    cell.add("dp0", "pfet", "a1 a1 vdd vdd", latch["diode"], "latch")
+    cell.add("dp1", "pfet", "a2 a2 vdd vdd", latch["diode"], "latch")
+    cell.add("dt", "nfet", "ta nb vss vss", bias["nmos"], "latch")
+    side = float(latch["hold_um"])
+    cell.add("dc0", "mim", "a1 vss", {"w": side, "l": side}, "latch")
+    cell.add("dc1", "mim", "a2 vss", {"w": side, "l": side}, "latch")
+
     # strongarm latch
     cell.add("lt", "nfet", "tl lat vss vss", latch["tail"], "latch")
-    cell.add("li0", "nfet", ("p1", last, "tl", "vss"), latch["input"], "latch")
-    cell.add("li1", "nfet", "p2 vr tl vss", latch["input"], "latch")
+    cell.add("li0", "nfet", "p1 a2 tl vss", latch["input"], "latch")
+    cell.add("li1", "nfet", "p2 a1 tl vss", latch["input"], "latch")
     cell.add("ln0", "nfet", "on op p1 vss", latch["nmos"], "latch")
     cell.add("ln1", "nfet", "op on p2 vss", latch["nmos"], "latch")
     cell.add("lp0", "pfet", "on op vdd vdd", latch["pmos"], "latch")
