@@ -1,4 +1,4 @@
-* fine decision of the comparator straight after a first trial 64 LSB to the other side
+* fine decision of the comparator straight after a first trial 64 LSB to the other side, against one with no overdrive before it
 .include input_array.spice
 .param vref=3.0 tcycle=800n
 .include phases.inc
@@ -18,13 +18,23 @@ xdut vdd 0 x pre_n az1 az2 az3 clr lat out comparator
 
 .control
 let lsb = @vvref[dc] / 256
-foreach keep 1 0
-  alter vkeep dc = $keep
-  let lo = (62 + 128 * $keep) * lsb
-  if $keep > 0
-    set series = high
+foreach keep 2 1 0
+  if $keep > 1
+    alter vkeep dc = 1
+    let lo = 126 * lsb
+    set series = mid
+    set xat = 2190n
+    set decideat = 2390n
   else
-    set series = low
+    alter vkeep dc = $keep
+    let lo = (62 + 128 * $keep) * lsb
+    set xat = 2990n
+    set decideat = 3190n
+    if $keep > 0
+      set series = high
+    else
+      set series = low
+    end
   end
   let hi = lo + 4 * lsb
   echo bounds $series $&lo $&hi
@@ -34,8 +44,8 @@ foreach keep 1 0
     alter vin dc = $&mid
     tran 1n 3200n 0 0.2n
     meas tran xrel find v(x) at=1590n
-    meas tran xtrial find v(x) at=2990n
-    meas tran decision find v(out) at=3190n
+    meas tran xtrial find v(x) at=$xat
+    meas tran decision find v(out) at=$decideat
     let supply = @vsup[dc]
     let dx = xtrial - xrel
     echo trial $series $&k $&mid $&dx $&decision $&supply

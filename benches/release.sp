@@ -1,4 +1,4 @@
-* comparator-only residual against the spacing of the stage releases
+* comparator-only residual against the spacing of the stage releases, and the time constants of the released stages
 .include input_array.spice
 .param vref=3.0 tcycle=800n
 .include phases.inc
@@ -47,5 +47,16 @@ foreach spacing 0 100 50 20 10 5 2 1
   end
 end
 echo range 0 $&@vvref[dc]
+alterparam gap1 = 400n
+alterparam gap2 = 300n
+reset
+alter vin dc = 1.5
+tran 1n 1600n 0 0.2n
+meas tran stage1_a find v(xdut.o1) at=820n
+meas tran stage1_b find v(xdut.o1) at=880n
+meas tran stage1_c find v(xdut.o1) at=940n
+meas tran stage2_a find v(xdut.o2) at=1220n
+meas tran stage2_b find v(xdut.o2) at=1280n
+meas tran stage2_c find v(xdut.o2) at=1340n
 .endc
 .end

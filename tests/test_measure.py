@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from gumsar_sizer import measure
@@ -130,8 +132,12 @@ def test_main_prints_figures(tmp_path, capsys):
     assert "residual_lsb = " in capsys.readouterr().out
 
 
-def release_log(design, sweep):
-    lines = []
+def settling(name, tau, step=60.0, swing=0.04):
+    return [f"{name}_{c} = {0.8 + swing * (1 - math.exp(-(k * step + 20) / tau)):.9g}" for k, c in enumerate("abc")]
+
+
+def release_log(design, sweep, tau1=40.0, tau2=30.0):
+    lines = settling("stage1", tau1) + settling("stage2", tau2)
     for name, offset_lsb in [("design", design)] + [(f"s{spacing}", value) for spacing, value in sweep.items()]:
         lines += bisection_log(1.5 + offset_lsb * LSB, steps=11, low=1.5 - 8 * LSB, high=1.5 + 8 * LSB,
                                series=name, x_zero=1.5, bounds=True)
@@ -145,6 +151,34 @@ def test_release_reports_design_and_sweep(tmp_path):
     assert figures["residual_1ns_lsb"] == pytest.approx(0.3, abs=0.01)
 
 
+@pytest.mark.parametrize("tau1, tau2, ratio", [(40.0, 30.0, 10.0), (100.0, 30.0, 4.0), (40.0, 75.0, 4.0)])
+def test_release_spacing_ratio_takes_the_least(tmp_path, tau1, tau2, ratio):
+    figures = measure.release(write(tmp_path, release_log(0.02, {100: 0.05}, tau1, tau2)))
+    assert figures["tau1_ns"] == pytest.approx(tau1, rel=1e-3)
+    assert figures["tau2_ns"] == pytest.approx(tau2, rel=1e-3)
+    assert figures["spacing_ratio"] == pytest.approx(ratio, rel=1e-3)
+
+
+def test_release_spacing_ratio_just_either_side_of_five(tmp_path):
+    below = measure.release(write(tmp_path, release_log(0.02, {}, 80.2, 30.0)))["spacing_ratio"]
+    above = measure.release(write(tmp_path, release_log(0.02, {}, 79.8, 30.0)))["spacing_ratio"]
+    assert below < 5 < above
+
+
+@pytest.mark.parametrize("values", [(0.8, 0.8, 0.8), (0.8, 0.82, 0.85), (0.8, 0.82, 0.81)])
+def test_release_stage_that_does_not_settle_fails(tmp_path, values):
+    lines = [line for line in release_log(0.02, {}) if not line.startswith("stage1_")]
+    lines += [f"stage1_{c} = {value}" for c, value in zip("abc", values)]
+    with pytest.raises(measure.MeasureError):
+        measure.release(write(tmp_path, lines))
+
+
+def test_release_without_stage_samples_fails(tmp_path):
+    lines = [line for line in release_log(0.02, {}) if not line.startswith("stage2_c")]
+    with pytest.raises(measure.MeasureError, match="no value for stage2_c"):
+        measure.release(write(tmp_path, lines))
+
+
 def test_release_without_design_series_fails(tmp_path):
     lines = [line for line in release_log(0.02, {100: 0.05}) if " design " not in line]
     with pytest.raises(measure.MeasureError, match="expected the series design"):
@@ -152,29 +186,40 @@ def test_release_without_design_series_fails(tmp_path):
 
 
 def test_bounds_outside_the_range_fail(tmp_path):
-    lines = bisection_log(1.5, steps=11, low=-0.1, high=0.5, series="design", bounds=True)
+    lines = settling("stage1", 40.0) + settling("stage2", 30.0)
+    lines += bisection_log(1.5, steps=11, low=-0.1, high=0.5, series="design", bounds=True)
     with pytest.raises(measure.MeasureError, match="outside the input range"):
         measure.release(write(tmp_path, lines))
 
 
-def overdrive_log(high, low):
-    lines = bisection_log((192 + high) * LSB, steps=9, low=190 * LSB, high=194 * LSB, series="high",
-                          x_zero=192 * LSB, bounds=True)
-    return lines + bisection_log((64 + low) * LSB, steps=9, low=62 * LSB, high=66 * LSB, series="low",
+def overdrive_log(high, low, mid=0.03):
+    lines = bisection_log((128 + mid) * LSB, steps=9, low=126 * LSB, high=130 * LSB, series="mid",
+                          x_zero=128 * LSB, bounds=True)
+    lines += bisection_log((192 + mid + high) * LSB, steps=9, low=190 * LSB, high=194 * LSB, series="high",
+                           x_zero=192 * LSB, bounds=True)
+    return lines + bisection_log((64 + mid + low) * LSB, steps=9, low=62 * LSB, high=66 * LSB, series="low",
                                  x_zero=64 * LSB, bounds=True)
 
 
-@pytest.mark.parametrize("high, low", [(0.05, 0.01), (0.01, 0.05)])
-def test_overdrive_takes_the_worse_sense_in_either_order(tmp_path, high, low):
+@pytest.mark.parametrize("high, low", [(0.05, -0.01), (-0.01, 0.05), (-0.05, 0.01)])
+def test_overdrive_takes_the_worse_shift_in_either_order(tmp_path, high, low):
     figures = measure.overdrive(write(tmp_path, overdrive_log(high, low)))
     assert figures["residual_lsb"] == pytest.approx(0.05, abs=0.008)
-    assert figures["high_lsb"] == pytest.approx(high, abs=0.008)
-    assert figures["low_lsb"] == pytest.approx(low, abs=0.008)
+    assert figures["high_lsb"] == pytest.approx(abs(high), abs=0.008)
+    assert figures["low_lsb"] == pytest.approx(abs(low), abs=0.008)
+    assert figures["mid_lsb"] == pytest.approx(0.03, abs=0.008)
 
 
-def test_overdrive_needs_both_senses(tmp_path):
+def test_overdrive_needs_every_series(tmp_path):
     lines = [line for line in overdrive_log(0.01, 0.02) if " low " not in line]
-    with pytest.raises(measure.MeasureError, match="expected the series high, low"):
+    with pytest.raises(measure.MeasureError, match="expected the series mid, high, low"):
+        measure.overdrive(write(tmp_path, lines))
+
+
+def test_overdrive_without_a_flip_fails(tmp_path):
+    lines = [line for line in overdrive_log(0.01, 0.02) if " high " not in line]
+    lines += bisection_log(200 * LSB, steps=9, low=190 * LSB, high=194 * LSB, series="high", bounds=True)
+    with pytest.raises(measure.MeasureError, match="no flip in the series high"):
         measure.overdrive(write(tmp_path, lines))
 
 

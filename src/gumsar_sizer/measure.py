@@ -103,12 +103,13 @@ def flip_figures(trials, bounds, lsb, ideal):
     if len({trial.decision for trial in trials}) < 2:
         end = high if trials[-1].decision is False else low
         distance = abs(end - ideal) / lsb
-        return {"flip_v": end, "residual_lsb": distance, "comp_residual_lsb": distance, "flip_found": 0}
+        return {"flip_v": end, "residual_lsb": distance, "comp_residual_lsb": distance,
+                "comp_signed_lsb": distance, "flip_found": 0}
     bottom, top = bisect(trials, low, high)
     flip = (bottom + top) / 2
     returned = x_return(trials, flip, lsb)
-    return {"flip_v": flip, "residual_lsb": abs(flip - ideal) / lsb,
-            "comp_residual_lsb": abs(flip - returned) / lsb, "flip_found": 1}
+    return {"flip_v": flip, "residual_lsb": abs(flip - ideal) / lsb, "comp_residual_lsb": abs(flip - returned) / lsb,
+            "comp_signed_lsb": (flip - returned) / lsb, "flip_found": 1}
 
 
 def _expect(log, series, names):
@@ -124,8 +125,24 @@ def offset(log):
     return flip_figures(series["mid"], bounds["mid"], lsb, (span[0] + span[1]) / 2)
 
 
+RELEASE_STEP_NS = 60
+RELEASE_GAPS_NS = (400, 300)
+
+
+def time_constant(first, second, third, step):
+    """Time constant of an exponential settling sampled at three equally spaced instants."""
+    rise, later = second - first, third - second
+    if rise == 0 or later / rise <= 0 or later / rise >= 1:
+        raise MeasureError(f"samples {first:g}, {second:g}, {third:g} V do not settle exponentially")
+    return step / math.log(rise / later)
+
+
 def release(log):
-    """Comparator-only residual at the design's spacing (series design) and at each swept spacing (series sNNN, in ns)."""
+    """Comparator-only residual at the design's spacing (series design) and at each swept spacing (series sNNN, in ns),
+    the open-loop time constants of stages 1 and 2 just after their release, and the least ratio of release spacing
+    to the time constant of the stage released before it."""
+    found = printed(log, [f"stage{k}_{c}" for k in (1, 2) for c in "abc"])
+    taus = [time_constant(*(found[f"stage{k}_{c}"] for c in "abc"), RELEASE_STEP_NS) for k in (1, 2)]
     series, bounds, span = read_log(log)
     if "design" not in series or not all(name == "design" or name[1:].isdigit() for name in series):
         raise MeasureError(f"{log}: expected the series design and sNNN, found {', '.join(series)}")
@@ -135,17 +152,24 @@ def release(log):
         found = flip_figures(trials, bounds[name], lsb, (span[0] + span[1]) / 2)
         key = "residual_lsb" if name == "design" else f"residual_{name[1:]}ns_lsb"
         figures[key] = found["comp_residual_lsb"]
+    figures["tau1_ns"], figures["tau2_ns"] = taus
+    figures["spacing_ratio"] = min(gap / tau for gap, tau in zip(RELEASE_GAPS_NS, taus))
     return figures
 
 
 def overdrive(log):
-    """Comparator-only residual of the second trial after a first trial far to the other side, worst of both senses."""
+    """Shift of the comparator-only residual of the d6 trial after a d7 trial far to the other side (series high and
+    low), against that of a d7 trial with no overdrive before it (series mid); the worse of both senses."""
     series, bounds, span = read_log(log)
-    _expect(log, series, ["high", "low"])
+    _expect(log, series, ["mid", "high", "low"])
     lsb = (span[1] - span[0]) / CODES
-    figures = {name: flip_figures(series[name], bounds[name], lsb, sum(bounds[name]) / 2)["comp_residual_lsb"]
-               for name in ("high", "low")}
-    return {"high_lsb": figures["high"], "low_lsb": figures["low"], "residual_lsb": max(figures.values())}
+    found = {name: flip_figures(series[name], bounds[name], lsb, sum(bounds[name]) / 2) for name in series}
+    if not all(figures["flip_found"] for figures in found.values()):
+        missing = [name for name, figures in found.items() if not figures["flip_found"]]
+        raise MeasureError(f"{log}: no flip in the series {', '.join(missing)}")
+    base = found["mid"]["comp_signed_lsb"]
+    shifts = {name: abs(found[name]["comp_signed_lsb"] - base) for name in ("high", "low")}
+    return {"mid_lsb": base, "high_lsb": shifts["high"], "low_lsb": shifts["low"], "residual_lsb": max(shifts.values())}
 
 
 def printed(path, names):
