@@ -1,7 +1,7 @@
 * mean supply current of the comparator over whole conversions at 100 ks/s
 .include input_array.spice
 .param vref=3.0 tcycle=1000n period={10*tcycle}
-.param tpre=100n taz=120n gap1=400n gap2=300n tclr=150n tlatch=600n wlat=150n tedge=2n
+.param tpre=100n taz=120n gap1=600n gap2=450n tclr=100n tlatch=700n wlat=80n tedge=2n
 
 vsup vdd 0 {vdd}
 vvref vref 0 {vref}
@@ -10,9 +10,9 @@ vin vin 0 1.8
 
 * phases of every conversion
 vpre pre_n 0 pulse({vdd} 0 0 {tedge} {tedge} {tpre} {period})
-vaz1 az1 0 pulse(0 {vdd} {taz} {tedge} {tedge} {tcycle-taz} {period})
-vaz2 az2 0 pulse(0 {vdd} 0 {tedge} {tedge} {tcycle+gap1} {period})
-vaz3 az3 0 pulse(0 {vdd} 0 {tedge} {tedge} {tcycle+gap1+gap2} {period})
+vaz1 az1 0 pulse(0 {vdd} {taz} {tedge} {tedge} {tcycle-300n-taz} {period})
+vaz2 az2 0 pulse(0 {vdd} 0 {tedge} {tedge} {tcycle-300n+gap1} {period})
+vaz3 az3 0 pulse(0 {vdd} 0 {tedge} {tedge} {tcycle-300n+gap1+gap2} {period})
 vwin window 0 pulse(0 1 {2*tcycle} {tedge} {tedge} {8*tcycle-tedge} {period})
 vtick clamp 0 pulse(0 1 0 {tedge} {tedge} {tclr} {tcycle})
 vtock strobe 0 pulse(0 1 {tlatch} {tedge} {tedge} {wlat} {tcycle})

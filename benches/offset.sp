@@ -22,7 +22,7 @@ while k < 14
   alter vin dc = $&mid
   tran 1n 2400n 0 0.2n
   meas tran xrel find v(x) at=1590n
-  meas tran xtrial find v(x) at=2190n
+  meas tran xtrial find v(x) at=2290n
   meas tran decision find v(out) at=2390n
   let supply = @vsup[dc]
   let dx = xtrial - xrel

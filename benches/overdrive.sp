@@ -23,12 +23,12 @@ foreach keep 2 1 0
     alter vkeep dc = 1
     let lo = 126 * lsb
     set series = mid
-    set xat = 2190n
+    set xat = 2290n
     set decideat = 2390n
   else
     alter vkeep dc = $keep
     let lo = (62 + 128 * $keep) * lsb
-    set xat = 2990n
+    set xat = 3090n
     set decideat = 3190n
     if $keep > 0
       set series = high

@@ -33,7 +33,7 @@ foreach spacing 0 100 50 20 10 5 2 1
     alter vin dc = $&mid
     tran 1n 2400n 0 0.2n
     meas tran xrel find v(x) at=1590n
-    meas tran xtrial find v(x) at=2190n
+    meas tran xtrial find v(x) at=2290n
     meas tran decision find v(out) at=2390n
     let supply = @vsup[dc]
     let dx = xtrial - xrel
@@ -47,16 +47,16 @@ foreach spacing 0 100 50 20 10 5 2 1
   end
 end
 echo range 0 $&@vvref[dc]
-alterparam gap1 = 400n
-alterparam gap2 = 300n
+alterparam gap1 = 600n
+alterparam gap2 = 450n
 reset
 alter vin dc = 1.5
 tran 1n 1600n 0 0.2n
-meas tran stage1_a find v(xdut.o1) at=820n
-meas tran stage1_b find v(xdut.o1) at=880n
-meas tran stage1_c find v(xdut.o1) at=940n
-meas tran stage2_a find v(xdut.o2) at=1220n
-meas tran stage2_b find v(xdut.o2) at=1280n
-meas tran stage2_c find v(xdut.o2) at=1340n
+meas tran stage1_a find v(xdut.o1) at=520n
+meas tran stage1_b find v(xdut.o1) at=580n
+meas tran stage1_c find v(xdut.o1) at=640n
+meas tran stage2_a find v(xdut.o2) at=1120n
+meas tran stage2_b find v(xdut.o2) at=1180n
+meas tran stage2_c find v(xdut.o2) at=1240n
 .endc
 .end

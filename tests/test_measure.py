@@ -151,7 +151,7 @@ def test_release_reports_design_and_sweep(tmp_path):
     assert figures["residual_1ns_lsb"] == pytest.approx(0.3, abs=0.01)
 
 
-@pytest.mark.parametrize("tau1, tau2, ratio", [(40.0, 30.0, 10.0), (100.0, 30.0, 4.0), (40.0, 75.0, 4.0)])
+@pytest.mark.parametrize("tau1, tau2, ratio", [(40.0, 30.0, 15.0), (150.0, 30.0, 4.0), (40.0, 112.5, 4.0)])
 def test_release_spacing_ratio_takes_the_least(tmp_path, tau1, tau2, ratio):
     figures = measure.release(write(tmp_path, release_log(0.02, {100: 0.05}, tau1, tau2)))
     assert figures["tau1_ns"] == pytest.approx(tau1, rel=1e-3)
@@ -160,8 +160,8 @@ def test_release_spacing_ratio_takes_the_least(tmp_path, tau1, tau2, ratio):
 
 
 def test_release_spacing_ratio_just_either_side_of_five(tmp_path):
-    below = measure.release(write(tmp_path, release_log(0.02, {}, 80.2, 30.0)))["spacing_ratio"]
-    above = measure.release(write(tmp_path, release_log(0.02, {}, 79.8, 30.0)))["spacing_ratio"]
+    below = measure.release(write(tmp_path, release_log(0.02, {}, 120.2, 30.0)))["spacing_ratio"]
+    above = measure.release(write(tmp_path, release_log(0.02, {}, 119.8, 30.0)))["spacing_ratio"]
     assert below < 5 < above
 
 

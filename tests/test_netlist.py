@@ -97,3 +97,16 @@ def test_duplicate_device_name():
     with pytest.raises(ValueError, match="twice"):
         cell.add("m0", "pfet", "a g vdd vdd", UNIT)
     assert len(cell.devices) == 1
+
+
+def test_committed_input_array_equals_a_fresh_one(tmp_path):
+    fresh = netlist.write_bench_array(ROOT / "design/sizes.yaml", tmp_path / "input_array.spice")
+    assert (ROOT / "benches/input_array.spice").read_text().splitlines()[1:] == fresh.read_text().splitlines()[1:]
+
+
+def test_input_array_holds_64_units_of_the_sized_side():
+    cell = netlist.input_array(netlist.load_sizes(ROOT / "design/sizes.yaml"))
+    assert len(cell.devices) == 64
+    assert sum(device.pin("bottom") == "c1" for device in cell.devices) == 32
+    assert sum(device.pin("bottom") == "d7" for device in cell.devices) == 16
+    assert {(device.w, device.l) for device in cell.devices} == {(3.0, 3.0)}

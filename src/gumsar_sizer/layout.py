@@ -46,6 +46,11 @@ CHANNEL_MARGIN = units(0.5)
 ROW_GAP = units(1.0)
 FAMILY_GAP = units(1.0)
 CAP_GAP = units(1.5)
+
+# high-impedance nets whose charge holds a sample; their wires keep clear of every other wire
+QUIET = ("x", "i2", "i3")
+QUIET_TRACKS = 3
+QUIET_TRUNK_GAP = units(4.0)
 PLATE_HALF = units(0.15)
 MIM_CLEARANCE = units(1.25)
 
@@ -275,6 +280,8 @@ def assign_tracks(spans, below):
             if any(tracks.get(other, count) >= count for other in below.get(net, ())):
                 continue
             left, right = spans[net]
+            if end is not None and (net in QUIET or any(tracks.get(other) == count for other in QUIET)):
+                continue
             if end is None or left - end >= TRACK_GAP:
                 tracks[net] = count
                 end = right
@@ -282,7 +289,15 @@ def assign_tracks(spans, below):
         count += 1
         if count > len(spans):
             raise RuntimeError(f"no order of tracks for {sorted(pending)}")
-    return tracks, count
+
+    # empty tracks on either side of a quiet net
+    quiet = {tracks[net] for net in QUIET if net in tracks}
+    index, shifted = 0, {}
+    for k in range(count):
+        index += QUIET_TRACKS if k in quiet and k > 0 else 0
+        shifted[k] = index
+        index += 1 + (QUIET_TRACKS if k in quiet and k < count - 1 else 0)
+    return {net: shifted[k] for net, k in tracks.items()}, index
 
 
 def plan(cell, width, share=True):
@@ -315,6 +330,8 @@ def plan(cell, width, share=True):
     shared = [net for net in cell.nets() if len(channels.get(net, ())) > 1]
     trunks, reach = {}, []
     for net in sorted(shared, key=lambda name: (min(channels[name]), -max(channels[name]))):
+        if net in QUIET:
+            continue
         for k, top in enumerate(reach):
             if min(channels[net]) > top:
                 break
@@ -323,6 +340,10 @@ def plan(cell, width, share=True):
             reach.append(0)
         reach[k] = max(channels[net])
         trunks[net] = -TRUNK_PITCH * (k + 1)
+    left = -TRUNK_PITCH * len(reach)
+    for net in [name for name in QUIET if name in shared]:
+        left -= QUIET_TRUNK_GAP
+        trunks[net] = left
 
     # tracks of each channel
     channel_tracks = []

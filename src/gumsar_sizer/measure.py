@@ -126,7 +126,7 @@ def offset(log):
 
 
 RELEASE_STEP_NS = 60
-RELEASE_GAPS_NS = (400, 300)
+RELEASE_GAPS_NS = (600, 450)
 
 
 def time_constant(first, second, third, step):

@@ -110,7 +110,8 @@ def comparator(sizes):
         cell.add(f"an{k}", "nfet", (out, into, "vss", "vss"), stage["nmos"], "preamplifier")
         cell.add(f"ap{k}", "pfet", (out, "pb", "vdd", "vdd"), stage["load"], "preamplifier")
         cell.add(f"az{k}", "nfet", (into, f"az{k}", out, "vss"), stage["switch"], "preamplifier")
-        cell.add(f"cl{k}", "nfet", (out, "clr", "vr", "vss"), size["clamp"], "preamplifier")
+        if k == 1:
+            cell.add(f"cl{k}", "nfet", (out, "clr", "vr", "vss"), size["clamp"], "preamplifier")
         if k < len(stages):
             side = float(stage["coupling_um"])
             cell.add(f"cc{k}", "mim", (f"i{k + 1}", out), {"w": side, "l": side}, "preamplifier")
@@ -122,20 +123,26 @@ def comparator(sizes):
     cell.add("rn", "nfet", "vr vr vss vss", size["replica"]["nmos"], "latch")
     cell.add("rp", "pfet", "vr pb vdd vdd", size["replica"]["load"], "latch")
 
-    # isolating pair, so that the kickback of the latch lands on two equal low-impedance nodes
+    # an isolating pair with diode loads, then a differential stage and an inverter, so that the
+    # latch gets rail-to-rail inputs and no parasitic imbalance of its wiring can outweigh the decision;
+    # the inverter is long because its input rests near mid-rail while the stages are auto-zeroed
     cell.add("dn0", "nfet", ("a1", last, "ta", "vss"), latch["pair"], "latch")
     cell.add("dn1", "nfet", "a2 vr ta vss", latch["pair"], "latch")
     cell.add("dp0", "pfet", "a1 a1 vdd vdd", latch["diode"], "latch")
     cell.add("dp1", "pfet", "a2 a2 vdd vdd", latch["diode"], "latch")
-    cell.add("dt", "nfet", "ta nb vss vss", bias["nmos"], "latch")
-    side = float(latch["hold_um"])
-    cell.add("dc0", "mim", "a1 vss", {"w": side, "l": side}, "latch")
-    cell.add("dc1", "mim", "a2 vss", {"w": side, "l": side}, "latch")
+    cell.add("dt", "nfet", "ta nb vss vss", latch["bias"], "latch")
+    cell.add("en0", "nfet", "r a2 tb vss", latch["pair"], "latch")
+    cell.add("en1", "nfet", "b2 a1 tb vss", latch["pair"], "latch")
+    cell.add("ep0", "pfet", "r b2 vdd vdd", latch["mirror"], "latch")
+    cell.add("ep1", "pfet", "b2 b2 vdd vdd", latch["mirror"], "latch")
+    cell.add("et", "nfet", "tb nb vss vss", latch["bias"], "latch")
+    cell.add("eq", "nfet", "rb r vss vss", latch["inverter"]["nmos"], "latch")
+    cell.add("er", "pfet", "rb r vdd vdd", latch["inverter"]["pmos"], "latch")
 
     # strongarm latch
     cell.add("lt", "nfet", "tl lat vss vss", latch["tail"], "latch")
-    cell.add("li0", "nfet", "p1 a2 tl vss", latch["input"], "latch")
-    cell.add("li1", "nfet", "p2 a1 tl vss", latch["input"], "latch")
+    cell.add("li0", "nfet", "p1 rb tl vss", latch["input"], "latch")
+    cell.add("li1", "nfet", "p2 r tl vss", latch["input"], "latch")
     cell.add("ln0", "nfet", "on op p1 vss", latch["nmos"], "latch")
     cell.add("ln1", "nfet", "op on p2 vss", latch["nmos"], "latch")
     cell.add("lp0", "pfet", "on op vdd vdd", latch["pmos"], "latch")

@@ -1,0 +1,69 @@
+# Comparator
+
+The comparator decides the sign of X, the common top plate of the capacitor array, against the level that X held when it was released from auto-zero. It follows the sampling comparator of part a of "CMOS Successive-Approximation A/D Converter": during sampling the first amplifier stage is closed in unity feedback through X, so that X stores the stage's own trip point, and after the release every later change of X is amplified open loop.
+
+The preamplifier has three common-source stages, each an nfet_g5v0d10v5 input with a pfet_g5v0d10v5 current-source load. Stage 1 takes X at its gate. Stages 2 and 3 are coupled by MIM capacitors (cc1, cc2), and each has a grounded MIM capacitor (cg1, cg2) on its input, so that a full swing of the stage before moves the input by only half of it and never forward-biases the switch junction there. Each stage has its own auto-zero switch from output to input (az1, az2, az3). The stages are released in order, first stage first, so that each later stage stores the charge-injection error of the one before it. A clamp switch on every stage output (clr) ties the outputs to the replica level vr at the start of each bit cycle. It touches no floating node, so it stores no charge and only shortens the recovery from the previous trial.
+
+The last stage output o3 is compared with vr, the output of a diode-connected replica of a stage. An isolating nfet pair with diode loads turns o3 - vr into a small difference between two low-impedance nodes (a1, a2), so that nothing behind it can kick o3 back. A differential stage with a mirror load and an inverter then give a rail-to-rail pair (r, rb), which a strongarm latch resolves while lat is high. With one input of the latch fully off, no imbalance of the latch's wiring can outweigh the decision, which an earlier version with the latch on a1 and a2 showed after extraction. A set-reset latch of two NAND gates holds the decision while the strongarm latch is reset.
+
+All bias comes from vdd. A beta-multiplier of nfets with a 4:1 ratio and a res_high_po resistor of four segments sets about 0.68 uA, which pfet mirrors copy into the three stages and the replica. The gate line pb of the mirrors is decoupled to vdd by two MIM capacitors, because without them the swing of o3 reached pb through the load's gate-drain capacitance and made the three stages ring after a large overdrive at ff_cold. A start-up branch (a long pfet stack, a sense nfet and a kick nfet) pulls pb down while the bias is off and is shut off by the bias once it runs.
+
+Before stage 1 is closed, a pfet precharges X to vdd. Stage 1 then pulls X down to its trip point through its own input transistor, which is fast from above. From below, the 0.68 uA load would need about 2 us to lift the 1.27 pF at X by 1.5 V.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd | supply | 3.0 V to 3.6 V |
+| vss | ground | substrate |
+| x | analog | common top plate of the array |
+| pre_n | input | precharge of x to vdd, active low |
+| az1, az2, az3 | input | auto-zero of stages 1 to 3, switch closed while high |
+| clr | input | clamp of the stage outputs at the start of a bit cycle, active high |
+| lat | input | latch, evaluates while high, reset while low |
+| out | output | 1 where VIN is above the DAC level of the trial, held from the latch instant to the next evaluation |
+
+## Phases
+
+The benches use the conversion timing at 125 kS/s (a cycle of 800 ns, ten cycles a conversion). Times are from the start of the conversion.
+
+| Phase | Time |
+|---|---|
+| pre_n low | 0 to 100 ns |
+| az1 high | 120 ns to 500 ns |
+| az2 high | 0 to 1100 ns |
+| az3 high | 0 to 1550 ns |
+| trial starts (C1 to VSS, d7 to VREF) | 1600 ns |
+| clr high | first 150 ns of every bit cycle |
+| lat high | 600 ns to 750 ns of every bit cycle |
+
+## Hand calculation
+
+The figures below are first-order estimates. The simulated figures are in the next section.
+
+| Quantity | Estimate | Budget |
+|---|---|---|
+| bias current | 0.64 uA: n UT ln 4 = 54 mV (n = 1.5) across 83.6 kΩ | |
+| supply current | 6.3 uA: bias core 1.4, three stages 2.0, replica 0.7, isolating pair and differential stage 1.4, start-up stack 0.5, precharge of 1.27 pF by 2.5 V at 100 kHz 0.3 | 8 uA |
+| stage gain | about 35: gm/ID of 16 at L = 0.5 um times an Early voltage of about 2 V | |
+| attenuation of a coupling | 0.5: cc and cg equal (19.8 fF each) against about 5 fF of gate and switch | |
+| open-loop time constant | about 80 ns: 35 / (16 x 0.68 uA) x (19.8 fF + 5 fF of wiring), and about twice that once the 25 fF to 30 fF of extracted wiring on o1 and o2 are counted | 120 ns for gap1 (600 ns), 90 ns for gap2 (450 ns) |
+| injection of az1 on X | 0.7 mV: half of 1.2 fC of channel charge plus 0.3 fC of overlap on 1.27 pF, 0.12 LSB referred to VIN, stored by stage 2 | |
+| injection of az3 on i3 | about 20 mV on 45 fF; divided by the gain of stages 1 and 2 and two attenuations (35 x 0.5)², 0.07 mV at X or 0.01 LSB | 0.1 LSB |
+| latch and replica offset | 30 mV divided by about 10,000, under 0.001 LSB | |
+| resolution | 1/16 LSB at VIN is 0.37 mV at X, 2.8 V at o3 in the linear limit, so the trial is limited by settling, not gain | 1/16 LSB |
+
+The X-referred size of one LSB is VREF/256 times C1 over the total capacitance at X, 5.86 mV for the drawn ratio of one half. The hold bench measures it in the same run as one step of the LSB plate.
+
+## Simulated figures
+
+<!-- filled from the sign-off run -->
+
+## Planted faults
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| no_autozero | removes az1 from the schematic and, through the shared device list, from the layout; X is precharged to vdd and never sampled | spec:offset |
+| no_offset_storage | connects az1 from X to the bias node nb instead of to o1, so X is reset to a fixed bias and no longer stores the trip point of stage 1 | spec:offset |
+
+The trip point of stage 1 lies tens of millivolts from nb at every corner, so with X reset to nb stage 1 is driven into saturation and the later stages store a rail level. A reset to vr, the replica of a stage, would leave stage 1 within its linear range at the typical corner, and the output offset storage of stage 2 would then cancel the first stage's offset, so that fault would not be caught by the offset row. That variant was not run.
