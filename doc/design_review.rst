@@ -31,7 +31,7 @@ First review
      - Opening a minimum auto-zero switch on 200 fF moves X by about 2.6 mV (0.53 LSB). The first stage needs about 170 ns to pass that step to its output, so a release only a few gate delays later leaves stage 2 holding under 1 % of it, and 0.6 VREF converts to 154.
      - offset and code_0p6 rows fail
      - The first stage is released first, each later release follows after at least five open-loop time constants of the stage before it at the slowest corner, and the input switch opens last. A sample cycle is added where the spacing needs it, and d7 moves only after the last release (Timing).
-     - Release testbench with rows release (residual at the design's release spacing, with figures printed from a sweep of the spacing down to 1 ns) and release_spacing (each spacing at least five open-loop time constants of the stage released before it, measured after its release), and the offset row. code_0p6 with phases from sar_logic is not built yet (steps 5 and 6).
+     - Release testbench with rows release (residual at the design's release spacing, with figures printed from a sweep of the spacing down to 1 ns; after extraction it misses at ss_hot, so it is printed as a stretch row and listed as a miss) and release_spacing (each spacing at least five open-loop time constants of the stage released before it, measured after its release), and the offset row. code_0p6 with phases from sar_logic is not built yet (steps 5 and 6).
    * - R4
      - An earlier plan returned each stage output to its auto-zero level in every bit cycle. Done through the auto-zero switch, this re-centres X after each trial, so every later bit is cleared and 0.6 VREF reads 128.
      - converter does not work
@@ -76,7 +76,7 @@ First review
      - The monitor's current row allows 10 uA, but the comparator that it reuses had a budget of 20 uA.
      - stretch row fails
      - The comparator budget is 8 uA (Budgets).
-     - Current testbench, row comparator_current, at most 8 uA.
+     - Current testbench, row comparator_current, at most 8 uA. It is met at tt and ss_hot but not at ff_cold after extraction, so the row is printed as a stretch row and listed on the pending list as a miss.
 
 Second review
 -------------
@@ -95,7 +95,7 @@ The second review worked four further cases, which were filed together as one is
      - Not built yet (dacsw and sar_logic, steps 3 and 5). The rule is carried on the pending list: the bottom plate of C1 is held from the first release to the last, the injection of that switch is budgeted, and a fast-moving input is converted at every corner.
    * - 2
      - No corner run tests a fine decision that comes straight after a large overdrive.
-     - The case held for the first schematic of the comparator, which had no clamp: a short simulation, not kept in the repository, gave the wrong d6 decision at tt for an input 1/16 LSB below T(192) after the d7 trial. The clamp of the stage outputs at the start of each bit cycle fixed it at tt and ss_hot, and the decoupling of the load bias pb fixed the ringing that remained at ff_cold. The comparator part is now covered by the overdrive testbench and row overdrive (the shift of the fine decision after a 64 LSB overdrive at every corner). The converter part, T(64) and T(192) at every corner at 125 kS/s, is not built yet (step 6) and is on the pending list.
+     - The case held for the first schematic of the comparator, which had no clamp: a short simulation, not kept in the repository, gave the wrong d6 decision at tt for an input 1/16 LSB below T(192) after the d7 trial. A clamp of the stage outputs at the start of each bit cycle fixed it at tt and ss_hot on the schematic, and the decoupling of the load bias pb fixed the ringing that remained at ff_cold. After extraction the fine decision still shifts by more than 1/16 LSB, so the row overdrive is printed as a stretch row and listed on the pending list as a miss. The comparator part is now covered by the overdrive testbench and row overdrive (the shift of the fine decision after a 64 LSB overdrive at every corner). The converter part, T(64) and T(192) at every corner at 125 kS/s, is not built yet (step 6) and is on the pending list.
    * - 3
      - The offset row is never measured with the release timing of the converter itself.
      - Not built yet (step 6). On the pending list.

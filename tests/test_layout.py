@@ -122,3 +122,11 @@ def test_build_refuses_an_unknown_cell(tmp_path):
     with pytest.raises(ValueError, match="no layout generator"):
         layout.build("unknown", SIZES, tmp_path)
 
+
+
+def test_port_without_a_device_gets_a_labelled_pad():
+    cell = netlist.comparator(netlist.load_sizes(ROOT / "design/sizes.yaml"))
+    cell.devices = [device for device in cell.devices if device.name != "az1"]
+    floor = layout.floorplan(cell)
+    labels = {net: port for net, port, box in floor.labels}
+    assert labels.get("az1") is True

@@ -46,6 +46,7 @@ CHANNEL_MARGIN = units(0.5)
 ROW_GAP = units(1.0)
 FAMILY_GAP = units(1.0)
 CAP_GAP = units(1.5)
+PAD_HALF = units(0.3)
 
 # high-impedance nets whose charge holds a sample; their wires keep clear of every other wire
 QUIET = ("x", "i2", "i3")
@@ -439,14 +440,23 @@ def plan(cell, width, share=True):
             rect("via2", x - VIA2_HALF, ty - VIA2_HALF, x + VIA2_HALF, ty + VIA2_HALF)
 
     # labels sit on the first track of each named net
+    unused = []
     for net in list(cell.ports) + [net for net in PROBES if net not in cell.ports]:
         found = [(index, pin.x) for index, (low, high) in enumerate(stack_pins)
                  for pin in low + high if pin.net == net]
         if not found:
+            if net in cell.ports:
+                unused.append(net)
             continue
         index, x = found[0]
         ty = track_y[index, net]
         floor.labels.append((net, net in cell.ports, (x - 20, ty - 20, x + 20, ty + 20)))
+
+    # a port that no device uses still gets a pad of its own, below the cell, so that it can be extracted
+    for k, net in enumerate(unused):
+        x, y = units(2.0) * k, -units(2.0)
+        rect("metal3", x - PAD_HALF, y - PAD_HALF, x + PAD_HALF, y + PAD_HALF)
+        floor.labels.append((net, True, (x - 20, y - 20, x + 20, y + 20)))
 
     boxes = [shift(fp.outline, *origin) for fp, origin in floor.devices]
     boxes += [shape[1:] for shape in shapes]

@@ -2,7 +2,7 @@
 
 The comparator decides the sign of X, the common top plate of the capacitor array, against the level that X held when it was released from auto-zero. It follows the sampling comparator of part a of "CMOS Successive-Approximation A/D Converter": during sampling the first amplifier stage is closed in unity feedback through X, so that X stores the stage's own trip point, and after the release every later change of X is amplified open loop.
 
-The preamplifier has three common-source stages, each an nfet_g5v0d10v5 input with a pfet_g5v0d10v5 current-source load. Stage 1 takes X at its gate. Stages 2 and 3 are coupled by MIM capacitors (cc1, cc2), and each has a grounded MIM capacitor (cg1, cg2) on its input, so that a full swing of the stage before moves the input by only half of it and never forward-biases the switch junction there. Each stage has its own auto-zero switch from output to input (az1, az2, az3). The stages are released in order, first stage first, so that each later stage stores the charge-injection error of the one before it. A clamp switch on every stage output (clr) ties the outputs to the replica level vr at the start of each bit cycle. It touches no floating node, so it stores no charge and only shortens the recovery from the previous trial.
+The preamplifier has three common-source stages, each an nfet_g5v0d10v5 input with a pfet_g5v0d10v5 current-source load. Stage 1 takes X at its gate. Stages 2 and 3 are coupled by MIM capacitors (cc1, cc2), and each has a grounded MIM capacitor (cg1, cg2) on its input, so that a full swing of the stage before moves the input by only half of it and never forward-biases the switch junction there. Each stage has its own auto-zero switch from output to input (az1, az2, az3). The stages are released in order, first stage first, so that each later stage stores the charge-injection error of the one before it. A clamp switch on the output of stage 1 (clr) ties o1 to the replica level vr at the start of each bit cycle. It touches no floating node, so it stores no charge and only shortens the recovery from the previous trial. Clamps on o2 and o3 were tried and removed, because the charge injection of az2 leaves o2 stored about 0.5 V above vr, and pulling it back to vr in every bit cycle cost more settling than it saved. Stage 1 runs at twice the current of stages 2 and 3 (1.36 uA), so that it settles in time with the wiring of the extracted layout.
 
 The last stage output o3 is compared with vr, the output of a diode-connected replica of a stage. An isolating nfet pair with diode loads turns o3 - vr into a small difference between two low-impedance nodes (a1, a2), so that nothing behind it can kick o3 back. A differential stage with a mirror load and an inverter then give a rail-to-rail pair (r, rb), which a strongarm latch resolves while lat is high. With one input of the latch fully off, no imbalance of the latch's wiring can outweigh the decision, which an earlier version with the latch on a1 and a2 showed after extraction. A set-reset latch of two NAND gates holds the decision while the strongarm latch is reset.
 
@@ -34,8 +34,8 @@ The benches use the conversion timing at 125 kS/s (a cycle of 800 ns, ten cycles
 | az2 high | 0 to 1100 ns |
 | az3 high | 0 to 1550 ns |
 | trial starts (C1 to VSS, d7 to VREF) | 1600 ns |
-| clr high | first 150 ns of every bit cycle |
-| lat high | 600 ns to 750 ns of every bit cycle |
+| clr high | first 100 ns of every bit cycle |
+| lat high | 700 ns to 780 ns of every bit cycle |
 
 ## Hand calculation
 
@@ -44,7 +44,7 @@ The figures below are first-order estimates. The simulated figures are in the ne
 | Quantity | Estimate | Budget |
 |---|---|---|
 | bias current | 0.64 uA: n UT ln 4 = 54 mV (n = 1.5) across 83.6 kΩ | |
-| supply current | 6.3 uA: bias core 1.4, three stages 2.0, replica 0.7, isolating pair and differential stage 1.4, start-up stack 0.5, precharge of 1.27 pF by 2.5 V at 100 kHz 0.3 | 8 uA |
+| supply current | 7.0 uA: bias core 1.4, stage 1 1.4, stages 2 and 3 1.4, replica 0.7, isolating pair and differential stage 1.4, start-up stack 0.5, precharge of 1.27 pF by 2.5 V at 100 kHz 0.3 | 8 uA |
 | stage gain | about 35: gm/ID of 16 at L = 0.5 um times an Early voltage of about 2 V | |
 | attenuation of a coupling | 0.5: cc and cg equal (19.8 fF each) against about 5 fF of gate and switch | |
 | open-loop time constant | about 80 ns: 35 / (16 x 0.68 uA) x (19.8 fF + 5 fF of wiring), and about twice that once the 25 fF to 30 fF of extracted wiring on o1 and o2 are counted | 120 ns for gap1 (600 ns), 90 ns for gap2 (450 ns) |
@@ -54,6 +54,10 @@ The figures below are first-order estimates. The simulated figures are in the ne
 | resolution | 1/16 LSB at VIN is 0.37 mV at X, 2.8 V at o3 in the linear limit, so the trial is limited by settling, not gain | 1/16 LSB |
 
 The X-referred size of one LSB is VREF/256 times C1 over the total capacitance at X, 5.86 mV for the drawn ratio of one half. The hold bench measures it in the same run as one step of the LSB plate.
+
+## Layout
+
+The layout generator places the devices in rows by kind and routes every net on its own metal3 track in the channels between rows, with metal2 trunks on the left for nets that reach several channels. The nets that hold a sample (x, i2, i3) are kept apart: each has a track of its own with three empty tracks on either side, and a trunk 4 um clear of the others. Before that, x had 1.9 fF to out and 7.5 fF to the start-up node st, and the decision of one trial moved x by 0.8 LSB. The coupling of the az3 gate wiring to i3 (about 0.5 fF) still adds to the injection of az3, which no later stage stores, and small changes of the device list move the routing enough to change the comparator-only residual by 0.1 LSB. This sensitivity is the main open weakness of the cell.
 
 ## Simulated figures
 
