@@ -61,7 +61,21 @@ The layout generator places the devices in rows by kind and routes every net on 
 
 ## Simulated figures
 
-<!-- filled from the sign-off run -->
+All figures are from the extracted comparator, from `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone at commit 2ab183c (the cell and its layout are the same as at commit 8a3f229, whose run gave the same figures). The offset rows are judged on 20 mismatch samples at tt. The nominal figures at the three corners come from `signoff sim signoff/sar_adc.toml offset --samples 0` on the same build, which is not part of sign-off.
+
+| Row | Figure | Limit | Result |
+|---|---|---|---|
+| offset | residual_lsb, worst of 20 samples at tt | 0.25 LSB | 0.164 LSB (median 0.070); nominal 0.039, 0.133 and 0.055 LSB at tt, ss_hot and ff_cold |
+| comp_residual | comparator-only residual, worst of 20 samples at tt | 0.1 LSB | 0.087 LSB; nominal 0.024, 0.123 and 0.036 LSB at tt, ss_hot and ff_cold (ss_hot is a listed miss) |
+| release_spacing | least spacing over time constant | 5 | 5.24 at ss_hot (tau1 60 ns, tau2 86 ns) |
+| release (stretch) | residual at the design's spacing | 0.1 LSB | 0.037, 0.133 and 0.063 LSB at tt, ss_hot and ff_cold, a listed miss |
+| overdrive (stretch) | shift of the fine decision after 64 LSB of overdrive | 1/16 LSB | 0.16 to 0.37 LSB, a listed miss |
+| charge_hold | drift of x after eight bit cycles | 1/16 LSB | 0.010 LSB at ff_cold, under 0.001 LSB at tt and ss_hot |
+| comparator_current (stretch) | mean supply current at 100 kS/s | 8 uA | 6.8 uA at tt and ss_hot, 8.7 uA at ff_cold, a listed miss |
+| startup | least supply current after the ramps and the held-off start | at least 1 uA | 6.5 uA at tt, 7.0 uA at ss_hot and ff_cold |
+| area | comparator.area_um2 | | 7926 um2 |
+
+The residue of one LSB at x is 5.66 mV at tt in the hold bench, against 5.86 mV for the drawn ratio, so the parasitic capacitance at x is about 3.5 % of the array.
 
 ## Planted faults
 
