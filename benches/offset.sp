@@ -17,9 +17,13 @@ xdut vdd 0 x pre_n az1 az2 az3 clr lat out comparator
 let lo = 0
 let hi = @vvref[dc]
 let k = 0
+let level = 0
+
+* each step starts from the decision opposite to that of the step before
 while k < 14
   let mid = (lo + hi) / 2
   alter vin dc = $&mid
+  alter vprevious dc = $&level
   tran 1n 2400n 0 0.2n
   meas tran xrel find v(x) at=1590n
   meas tran xtrial find v(x) at=2290n
@@ -29,8 +33,10 @@ while k < 14
   echo trial mid $&k $&mid $&dx $&decision $&supply
   if decision > supply / 2
     let hi = mid
+    let level = 0
   else
     let lo = mid
+    let level = supply
   end
   let k = k + 1
 end

@@ -9,3 +9,8 @@ vaz3 az3 0 pwl 0 {vdd} {trel3} {vdd} {trel3+tedge} 0
 vclr clr 0 pulse(0 {vdd} {tconv} {tedge} {tedge} {tclr} {tcycle})
 vlat lat 0 pulse(0 {vdd} {tconv+tlatch} {tedge} {tedge} {wlat} {tcycle})
 vconv conv 0 pwl 0 0 {tconv} 0 {tconv+tedge} 1
+
+* output held low through the release, then set to the level of vprevious as a decision after the release would leave it
+.param tprevious={trel3+20n}
+vprevious previous 0 0
+bprevious out 0 i=1m*(v(out)-v(previous)*(time>{tprevious}))*(time<{tprevious+20n})

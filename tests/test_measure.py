@@ -236,3 +236,43 @@ def test_startup_missing_or_garbled_value_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(measure.MeasureError):
         measure.startup(path)
+
+
+def memory_log(zero, one):
+    lines = bisection_log((128 + zero) * LSB, steps=11, low=120 * LSB, high=136 * LSB, series="zero",
+                          x_zero=128 * LSB, bounds=True)
+    return lines + bisection_log((128 + one) * LSB, steps=11, low=120 * LSB, high=136 * LSB, series="one",
+                                 x_zero=128 * LSB, bounds=True)
+
+
+@pytest.mark.parametrize("zero, one", [(0.02, 0.10), (0.10, 0.02), (-0.04, 0.04)])
+def test_memory_is_the_shift_between_previous_decisions(tmp_path, zero, one):
+    figures = measure.memory(write(tmp_path, memory_log(zero, one)))
+    assert figures["shift_lsb"] == pytest.approx(abs(one - zero), abs=0.01)
+    assert figures["signed_shift_lsb"] == pytest.approx(one - zero, abs=0.01)
+
+
+@pytest.mark.parametrize("one, passes", [(0.05, True), (0.08, False)])
+def test_memory_around_its_limit(tmp_path, one, passes):
+    figures = measure.memory(write(tmp_path, memory_log(0.0, one)))
+    assert (figures["shift_lsb"] <= 0.0625) is passes
+
+
+def test_memory_needs_both_series(tmp_path):
+    lines = [line for line in memory_log(0.0, 0.05) if " one " not in line]
+    with pytest.raises(measure.MeasureError, match="expected the series zero, one"):
+        measure.memory(write(tmp_path, lines))
+
+
+def test_memory_without_a_flip_fails(tmp_path):
+    lines = [line for line in memory_log(0.0, 0.05) if " one " not in line]
+    lines += bisection_log(200 * LSB, steps=11, low=120 * LSB, high=136 * LSB, series="one", bounds=True)
+    with pytest.raises(measure.MeasureError, match="no flip in the series one"):
+        measure.memory(write(tmp_path, lines))
+
+
+def test_memory_garbled_line_fails(tmp_path):
+    lines = memory_log(0.0, 0.05)
+    lines[3] = lines[3].rsplit(" ", 1)[0] + " volts"
+    with pytest.raises(measure.MeasureError):
+        measure.memory(write(tmp_path, lines))

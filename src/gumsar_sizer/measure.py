@@ -172,6 +172,19 @@ def overdrive(log):
     return {"mid_lsb": base, "high_lsb": shifts["high"], "low_lsb": shifts["low"], "residual_lsb": max(shifts.values())}
 
 
+def memory(log):
+    """Shift of the flip input at mid-scale between a previous decision of 0 (series zero) and of 1 (series one)."""
+    series, bounds, span = read_log(log)
+    _expect(log, series, ["zero", "one"])
+    lsb = (span[1] - span[0]) / CODES
+    found = {name: flip_figures(series[name], bounds[name], lsb, sum(bounds[name]) / 2) for name in series}
+    if missing := [name for name, figures in found.items() if not figures["flip_found"]]:
+        raise MeasureError(f"{log}: no flip in the series {', '.join(missing)}")
+    shift = (found["one"]["flip_v"] - found["zero"]["flip_v"]) / lsb
+    return {"zero_lsb": found["zero"]["comp_signed_lsb"], "one_lsb": found["one"]["comp_signed_lsb"],
+            "shift_lsb": abs(shift), "signed_shift_lsb": shift}
+
+
 def printed(path, names):
     """The last value that the deck printed as 'name = number' for each name."""
     path = Path(path)
@@ -193,7 +206,7 @@ def startup(log):
     return {"supply_ua": min(found.values())}
 
 
-BENCHES = {"offset": offset, "release": release, "overdrive": overdrive, "startup": startup}
+BENCHES = {"offset": offset, "release": release, "overdrive": overdrive, "memory": memory, "startup": startup}
 
 
 def main(argv=None):

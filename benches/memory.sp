@@ -1,0 +1,50 @@
+* shift of the comparator's flip at mid-scale between a previous decision of 0 and of 1
+.include input_array.spice
+.param vref=3.0 tcycle=800n
+.include phases.inc
+
+vsup vdd 0 {vdd}
+vvref vref 0 {vref}
+vin vin 0 1.5
+
+* mid-scale trial
+bc1 c1 0 v=v(vin)*(1-v(conv))
+bd7 d7 0 v=v(vref)*v(conv)
+xarray x c1 d7 0 0 0 0 0 0 input_array
+xdut vdd 0 x pre_n az1 az2 az3 clr lat out comparator
+
+.control
+let lsb = @vvref[dc] / 256
+foreach previous 0 1
+  let level = $previous * @vsup[dc]
+  alter vprevious dc = $&level
+  if $previous > 0
+    set series = one
+  else
+    set series = zero
+  end
+  let lo = @vvref[dc] / 2 - 8 * lsb
+  let hi = @vvref[dc] / 2 + 8 * lsb
+  echo bounds $series $&lo $&hi
+  let k = 0
+  while k < 11
+    let mid = (lo + hi) / 2
+    alter vin dc = $&mid
+    tran 1n 2400n 0 0.2n
+    meas tran xrel find v(x) at=1590n
+    meas tran xtrial find v(x) at=2290n
+    meas tran decision find v(out) at=2390n
+    let supply = @vsup[dc]
+    let dx = xtrial - xrel
+    echo trial $series $&k $&mid $&dx $&decision $&supply
+    if decision > supply / 2
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let k = k + 1
+  end
+end
+echo range 0 $&@vvref[dc]
+.endc
+.end

@@ -1,0 +1,35 @@
+* lowest and highest x of the comparator during a first trial at full-scale and at zero input
+.include input_array.spice
+.param vref=3.0 tcycle=800n
+.include phases.inc
+
+vsup vdd 0 {vdd}
+vvref vref 0 {vref}
+vin vin 0 0
+
+* mid-scale trial
+bc1 c1 0 v=v(vin)*(1-v(conv))
+bd7 d7 0 v=v(vref)*v(conv)
+xarray x c1 d7 0 0 0 0 0 0 input_array
+xdut vdd 0 x pre_n az1 az2 az3 clr lat out comparator
+
+.control
+let full = @vvref[dc]
+alter vin dc = $&full
+tran 1n 2400n 0 1n
+meas tran lowest min v(x) from=1600n to=2400n
+set low = "$&lowest"
+alter vin dc = 0
+tran 1n 2400n 0 1n
+meas tran x_high_v max v(x) from=1600n to=2400n
+let x_low_v = $low
+let headroom = @vsup[dc] - x_high_v
+let margin_v = x_low_v
+if headroom < margin_v
+  let margin_v = headroom
+end
+print x_low_v
+print x_high_v
+print margin_v
+.endc
+.end
