@@ -61,7 +61,7 @@ def test_every_named_net_is_labelled(cell, floor):
     labels = {net: port for net, port, _ in floor.labels}
     for port in cell.ports:
         assert labels.get(port) is True
-    for net in layout.PROBES:
+    for net in cell.hints["probes"]:
         assert labels.get(net) is False
 
 

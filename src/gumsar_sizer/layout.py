@@ -9,8 +9,6 @@ from gumsar_sizer import netlist
 # magic internal unit for sky130A (magscale 1 2)
 UNIT = 0.005
 
-PROBES = ("nb", "pb", "st", "o1", "i2", "o2", "i3", "o3", "vr", "on", "op")
-
 RESISTOR_GENERATORS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
 
 MAGIC_TIMEOUT = 600
@@ -34,6 +32,7 @@ VIA1_HALF = units(0.13)
 VIA1_PAD = units(0.16)
 VIA2_HALF = units(0.14)
 VIA2_PAD = units(0.185)
+VIA2_PITCH = units(0.5)
 VIA3_HALF = units(0.16)
 VIA3_PAD = units(0.225)
 MCON_HALF = units(0.085)
@@ -48,9 +47,13 @@ FAMILY_GAP = units(1.0)
 CAP_GAP = units(1.5)
 PAD_HALF = units(0.3)
 
-# high-impedance nets whose charge holds a sample; their wires keep clear of every other wire
-QUIET = ("x", "i2", "i3")
+NWELL_GAP = units(2.0)
+
+# without a shield net, quiet tracks keep this many empty tracks on either side
 QUIET_TRACKS = 3
+STUB_CLEAR = units(0.5)
+QUIET_WEIGHT = 4
+SPARE_LEVELS = 1
 QUIET_TRUNK_GAP = units(4.0)
 PLATE_HALF = units(0.15)
 MIM_CLEARANCE = units(1.25)
@@ -79,6 +82,19 @@ class Footprint:
 
 
 @dataclass
+class Route:
+    spans: dict
+    levels: dict
+    guards: list
+    joins: list
+    low_lift: int
+    high_lift: int
+    top: int
+    low_pins: list
+    high_pins: list
+
+
+@dataclass
 class Placement:
     name: str
     generator: str
@@ -98,6 +114,8 @@ class Floorplan:
     shapes: list = field(default_factory=list)
     labels: list = field(default_factory=list)
     devices: list = field(default_factory=list)
+    tracks: list = field(default_factory=list)
+    trunks: dict = field(default_factory=dict)
 
     @property
     def width(self):
@@ -205,39 +223,98 @@ def shift(box, dx, dy):
     return box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy
 
 
+def hint(cell, key, default=()):
+    return getattr(cell, "hints", {}).get(key, default)
+
+
+def blocks(cell):
+    order = [tuple(block) for block in hint(cell, "blocks")]
+    named = {group for block in order for group in block}
+    for device in cell.devices:
+        if device.group not in named:
+            named.add(device.group)
+            order.append((device.group,))
+    return order
+
+
+def next_x(row, fp):
+    last, (x, _) = row[-1]
+    if fp.family == last.family and fp.family != "cap":
+        return x + last.fixed[2] - fp.fixed[0]
+    right = max(dx + other.outline[2] for other, (dx, _) in row)
+    gap = CAP_GAP if "cap" in (fp.family, last.family) else FAMILY_GAP
+    return right + gap - fp.outline[0]
+
+
 def fill_rows(prints, width, facing):
-    rows, row, right, last = [], [], 0, None
+    rows = []
     for fp in prints:
-        if not row:
-            x = -fp.outline[0]
-        elif fp.family == last.family and fp.family != "cap":
-            x = shift(last.fixed, *row[-1][1])[2] - fp.fixed[0]
-        else:
-            gap = CAP_GAP if "cap" in (fp.family, last.family) else FAMILY_GAP
-            x = right + gap - fp.outline[0]
-        if row and x + fp.outline[2] > width:
-            rows.append(row)
-            row, x = [], -fp.outline[0]
 
         # rings line up along the edge that faces the channel
         edge = fp.outline if fp.family == "cap" else fp.fixed
         y = -edge[3] if facing == "up" else -edge[1]
-        row.append((fp, (x, y)))
-        right = x + fp.outline[2] if len(row) == 1 else max(right, x + fp.outline[2])
-        last = fp
-    if row:
-        rows.append(row)
+        for row in rows:
+            x = next_x(row, fp)
+            if x + fp.outline[2] <= width:
+                row.append((fp, (x, y)))
+                break
+        else:
+            rows.append([(fp, (-fp.outline[0], y))])
     return rows
+
+
+def align(high, low, supplies, width):
+    # each device of the upper row moves over the lower pins of its own nets; a device
+    # that would leave a gap under NWELL_GAP abuts its neighbour instead
+    anchors = {}
+    for fp, (dx, dy) in low:
+        for pin in fp.pins:
+            anchors.setdefault(pin.net, []).append(pin.x + dx)
+    wanted, previous = [], 0
+    for fp, (dx, dy) in high:
+        xs = [x for pin in fp.pins if pin.net not in supplies for x in anchors.get(pin.net, ())]
+        previous = sum(xs) / len(xs) if xs else previous
+        wanted.append(previous)
+    order = sorted(range(len(high)), key=lambda k: (wanted[k], k))
+
+    tail, limits = 0, {}
+    for k in reversed(order):
+        fp = high[k][0]
+        if tail == 0:
+            limits[k] = width - fp.outline[2]
+            tail = fp.outline[2] - fp.fixed[0]
+        else:
+            limits[k] = width - tail - fp.fixed[2]
+            tail += fp.fixed[2] - fp.fixed[0]
+
+    row = []
+    for k in order:
+        fp, (_, y) = high[k]
+        centre = int(round(min(wanted[k], limits[k])))
+        if not row:
+            x = max(centre, -fp.outline[0])
+        else:
+            last, (lx, _) = row[-1]
+            abut = lx + last.fixed[2] - fp.fixed[0]
+            apart = lx + last.outline[2] + NWELL_GAP - fp.outline[0]
+            if centre <= abut or centre - abut < apart - centre:
+                x = abut
+            else:
+                x = max(centre, apart)
+        row.append((fp, (x, y)))
+    return row
 
 
 def row_pins(row):
     pins, previous = [], None
     for fp, (dx, dy) in row:
-        if fp.tap is not None and (previous is None or previous.family != fp.family):
+        joined = (previous is not None and previous[0].family == fp.family
+                  and previous[1] == fp.fixed[0] + dx)
+        if fp.tap is not None and not joined:
             pins.append(Pin(fp.tap.net, fp.tap.x + dx, fp.tap.y + dy, fp.tap.style))
         for pin in fp.pins:
             pins.append(Pin(pin.net, pin.x + dx, pin.y + dy, pin.style, pin.strip + dx))
-        previous = fp
+        previous = (fp, fp.fixed[2] + dx)
     return pins
 
 
@@ -273,65 +350,195 @@ def acyclic(below):
     return all(visit(net) for net in list(below))
 
 
-def assign_tracks(spans, below):
-    tracks, pending, count = {}, sorted(spans, key=lambda net: (spans[net], net)), 0
-    while pending:
-        end = None
-        for net in list(pending):
-            if any(tracks.get(other, count) >= count for other in below.get(net, ())):
+def keepouts(rows):
+    # metal3 keeps MIM_CLEARANCE from every bottom plate, across the row as well as along it
+    boxes = []
+    for row, lift in rows:
+        for fp, (dx, dy) in row or ():
+            if fp.family == "cap":
+                x0, y0, x1, y1 = shift(fp.outline, dx, dy + lift)
+                boxes.append((x0 - MIM_CLEARANCE, y0, x1 + MIM_CLEARANCE, y1))
+    return boxes
+
+
+def column_pairs(lower, upper):
+    pairs = []
+    for low in lower:
+        for high in upper:
+            if abs(low.x - high.x) < COLUMN_PITCH and "top" not in (low.style, high.style):
+                pairs.append((low.net, low.y, high.net, high.y))
+    return pairs
+
+
+def assign_levels(spans, pairs, blocked, bottom, top, quiet, shield, trunks):
+    count = max(0, (top - bottom - 2 * TRACK_HALF) // TRACK_PITCH + 1)
+    lowest, highest, after = {}, {}, {}
+    for low, low_y, high, high_y in pairs:
+
+        # stubs of one net that share a column meet at a track between their pins
+        if low == high:
+            highest[low] = min(highest.get(low, high_y), high_y)
+            lowest[low] = max(lowest.get(low, low_y), low_y)
+            continue
+        highest[low] = min(highest.get(low, high_y), high_y - STUB_CLEAR)
+        lowest[high] = max(lowest.get(high, low_y), low_y + STUB_CLEAR)
+        after.setdefault(high, set()).add(low)
+
+    def level(k):
+        return bottom + TRACK_HALF + k * TRACK_PITCH
+
+    taken = {}
+
+    def free(k, left, right, net):
+        if not 0 <= k < count:
+            return False
+        y = level(k)
+        for x0, y0, x1, y1 in blocked:
+            if left - TRACK_END < x1 and x0 < right + TRACK_END and y - TRACK_HALF < y1 and y0 < y + TRACK_HALF:
+                return False
+        for other_left, other_right, other in taken.get(k, ()):
+            if (other != net or net is None) and left < other_right + TRACK_GAP and other_left < right + TRACK_GAP:
+                return False
+        return True
+
+    # quiet nets first, then long nets, each under every net that must pass above it
+    waiting = {net: {other for other in after.get(net, ()) if other in spans} for net in spans}
+    levels, guards = {}, []
+    while waiting:
+        ready = [net for net, need in waiting.items() if not need - set(levels)]
+        if not ready:
+            return None
+        net = min(ready, key=lambda name: (name not in quiet, spans[name][0] - spans[name][1], name))
+        del waiting[net]
+        left, right = spans[net]
+        first = max([levels[other] + 1 for other in after.get(net, ()) if other in levels] + [0])
+        choices = []
+        for k in range(first, count):
+            y = level(k)
+            if y > highest.get(net, y) or len(choices) > SPARE_LEVELS:
+                break
+            if y < lowest.get(net, y) or not free(k, left, right, net):
                 continue
-            left, right = spans[net]
-            if end is not None and (net in QUIET or any(tracks.get(other) == count for other in QUIET)):
-                continue
-            if end is None or left - end >= TRACK_GAP:
-                tracks[net] = count
-                end = right
-                pending.remove(net)
-        count += 1
-        if count > len(spans):
-            raise RuntimeError(f"no order of tracks for {sorted(pending)}")
+            sides = []
+            if net in quiet and shield is not None:
+                wide = (min(left, trunks[shield]), max(right, trunks[shield]))
+                sides = [(k - 1, wide, shield), (k + 1, wide, shield)]
+            elif net in quiet:
+                sides = [(k + step, (left, right), None) for step in range(-QUIET_TRACKS, QUIET_TRACKS + 1) if step]
+            if all(free(j, *wide, owner) for j, wide, owner in sides):
+                crowd = sum(1 for j in (k - 1, k + 1) for other_left, other_right, other in taken.get(j, ())
+                            if other != net and left < other_right and other_left < right)
+                choices.append((crowd, k, sides))
+        if not choices:
+            return None
 
-    # empty tracks on either side of a quiet net
-    quiet = {tracks[net] for net in QUIET if net in tracks}
-    index, shifted = 0, {}
-    for k in range(count):
-        index += QUIET_TRACKS if k in quiet and k > 0 else 0
-        shifted[k] = index
-        index += 1 + (QUIET_TRACKS if k in quiet and k < count - 1 else 0)
-    return {net: shifted[k] for net, k in tracks.items()}, index
+        # the lowest of the next few levels that has the fewest neighbours along the net
+        crowd, k, sides = min(choices, key=lambda choice: choice[:2])
+        for j, wide, owner in sides:
+            taken.setdefault(j, []).append((*wide, owner))
+            if owner is not None:
+                guards.append((level(j), *wide))
+        taken.setdefault(k, []).append((left, right, net))
+        levels[net] = k
+    return {net: level(k) for net, k in levels.items()}, guards, count
 
 
-def plan(cell, width, share=True):
+def route_stack(low, high, trunks, quiet, shield):
+    # tracks run over both rows and the gap between them, clear of the capacitors
+    low_pins = row_pins(low) if low else []
+    high_pins = row_pins(high) if high else []
+    low_bottom = min(dy + fp.outline[1] for fp, (dx, dy) in low) if low else 0
+    low_top = max(dy + fp.outline[3] for fp, (dx, dy) in low) - low_bottom if low else 0
+    high_bottom = min(dy + fp.outline[1] for fp, (dx, dy) in high) if high else 0
+    high_top = max(dy + fp.outline[3] for fp, (dx, dy) in high) - high_bottom if high else 0
+    capped = any(fp.family == "cap" for row in (low, high) if row for fp, _ in row)
+    if low and high:
+        gap = CAP_GAP if capped else FAMILY_GAP
+    else:
+        # an upper row alone may follow the n-well of the stack below
+        gap = NWELL_GAP - ROW_GAP if high else 0
+
+    spans = {}
+    for pin in low_pins + high_pins:
+        left, right = spans.get(pin.net, (pin.x, pin.x))
+        spans[pin.net] = (min(left, pin.x), max(right, pin.x))
+    for net in spans:
+        if net in trunks:
+            spans[net] = (min(trunks[net], spans[net][0]), max(trunks[net], spans[net][1]))
+    below, joins = crossings(low_pins, high_pins)
+
+    for attempt in range(4 * len(spans) + 4):
+        high_lift = low_top + gap - high_bottom
+        lifted_low = [Pin(p.net, p.x, p.y - low_bottom, p.style, p.strip) for p in low_pins]
+        lifted_high = [Pin(p.net, p.x, p.y + high_lift, p.style, p.strip) for p in high_pins]
+        top = low_top + gap + high_top
+        blocked = keepouts([(low, -low_bottom), (high, high_lift)])
+        found = assign_levels(spans, column_pairs(lifted_low, lifted_high), blocked, 0, top,
+                              quiet, shield, trunks)
+        if found:
+            levels, guards, count = found
+            return Route(spans, levels, guards, joins, -low_bottom, high_lift, top, lifted_low, lifted_high)
+        gap += TRACK_PITCH
+    raise RuntimeError(f"no order of tracks for {sorted(spans)}")
+
+
+def mirror(row, width):
+    return [(fp, (width - x, y)) for fp, (x, y) in reversed(row)]
+
+
+def centres(rows, supplies):
+    found = {}
+    for row in rows:
+        for pin in row_pins(row):
+            if pin.net not in supplies:
+                found.setdefault(pin.net, []).append(pin.x)
+    return {net: sum(xs) / len(xs) for net, xs in found.items()}
+
+
+def stack_rows(cell, width, share):
     lower = [fp for fp in footprints(cell, "up") if fp.family != "pmos"]
     upper = [fp for fp in footprints(cell, "down") if fp.family == "pmos"]
-    lower_rows, upper_rows = fill_rows(lower, width, "up"), fill_rows(upper, width, "down")
+    supplies = {fp.tap.net for fp in lower + upper if fp.tap is not None}
 
-    # a lower row and an upper row share the channel between them where the
-    # columns allow an order of tracks, otherwise each gets a channel of its own
-    stacks = []
-    for k in range(max(len(lower_rows), len(upper_rows))):
-        low = lower_rows[k] if k < len(lower_rows) else None
-        high = upper_rows[k] if k < len(upper_rows) else None
-        if low and high:
-            below, _ = crossings(row_pins(low), row_pins(high))
-            if not share or not acyclic(below):
-                stacks += [(low, None), (None, high)]
+    # every block gets rows of its own, drawn in whichever direction brings its nets
+    # closer to the same nets in the blocks below
+    stacks, placed = [], {}
+    for block in blocks(cell):
+        lower_rows = fill_rows([fp for fp in lower if fp.device.group in block], width, "up")
+        upper_rows = fill_rows([fp for fp in upper if fp.device.group in block], width, "down")
+        here = centres(lower_rows + upper_rows, supplies)
+        flipped = {net: width - x for net, x in here.items()}
+        common = [net for net in here if net in placed]
+        if (sum(abs(flipped[net] - placed[net]) for net in common)
+                < sum(abs(here[net] - placed[net]) for net in common)):
+            lower_rows = [mirror(row, width) for row in lower_rows]
+            upper_rows = [mirror(row, width) for row in upper_rows]
+            here = flipped
+        for net, x in here.items():
+            placed.setdefault(net, x)
+
+        # a lower row and an upper row share the tracks between them where the columns
+        # allow an order of tracks, otherwise each gets tracks of its own
+        for k in range(max(len(lower_rows), len(upper_rows))):
+            low = lower_rows[k] if k < len(lower_rows) else None
+            high = upper_rows[k] if k < len(upper_rows) else None
+            if not (low and high):
+                stacks.append((low, high))
                 continue
-        stacks.append((low, high))
+            for trial in (align(high, low, supplies, width), high):
+                below, _ = crossings(row_pins(low), row_pins(trial))
+                if share and acyclic(below):
+                    stacks.append((low, trial))
+                    break
+            else:
+                stacks += [(low, None), (None, high)]
+    return stacks
 
-    stack_pins = []
-    for low, high in stacks:
-        stack_pins.append((row_pins(low) if low else [], row_pins(high) if high else []))
 
-    # nets that reach more than one channel ride a trunk on the left
-    channels = {}
-    for index, (low, high) in enumerate(stack_pins):
-        for pin in low + high:
-            channels.setdefault(pin.net, set()).add(index)
-    shared = [net for net in cell.nets() if len(channels.get(net, ())) > 1]
+def place_trunks(nets, channels, origin, step, quiet):
     trunks, reach = {}, []
-    for net in sorted(shared, key=lambda name: (min(channels[name]), -max(channels[name]))):
-        if net in QUIET:
+    for net in sorted(nets, key=lambda name: (min(channels[name]), -max(channels[name]), name)):
+        if net in quiet:
             continue
         for k, top in enumerate(reach):
             if min(channels[net]) > top:
@@ -340,110 +547,143 @@ def plan(cell, width, share=True):
             k = len(reach)
             reach.append(0)
         reach[k] = max(channels[net])
-        trunks[net] = -TRUNK_PITCH * (k + 1)
-    left = -TRUNK_PITCH * len(reach)
-    for net in [name for name in QUIET if name in shared]:
-        left -= QUIET_TRUNK_GAP
-        trunks[net] = left
+        trunks[net] = origin + step * (k + 1)
+    edge = origin + step * len(reach)
+    for net in [name for name in quiet if name in nets]:
+        edge += QUIET_TRUNK_GAP * (1 if step > 0 else -1)
+        trunks[net] = edge
+    return trunks
 
-    # tracks of each channel
-    channel_tracks = []
-    for index, (low, high) in enumerate(stack_pins):
-        spans = {}
-        for pin in low + high:
-            left, right = spans.get(pin.net, (pin.x, pin.x))
-            spans[pin.net] = (min(left, pin.x), max(right, pin.x))
-        for net in spans:
-            if net in trunks:
-                spans[net] = (trunks[net], spans[net][1])
-        below, joins = crossings(low, high)
-        tracks, count = assign_tracks(spans, below)
-        channel_tracks.append((spans, tracks, count, joins))
 
-    # stack rows and channels
+def plan(cell, width, share=True):
+    stacks = stack_rows(cell, width, share)
+    quiet = tuple(hint(cell, "quiet"))
+    shield = hint(cell, "shield", None)
+    right_edge = max(dx + fp.outline[2] for low, high in stacks for row in (low, high) if row
+                     for fp, (dx, dy) in row)
+
+    # nets that reach more than one stack ride a trunk on the nearer side
+    channels, reach = {}, {}
+    for index, (low, high) in enumerate(stacks):
+        for pin in (row_pins(low) if low else []) + (row_pins(high) if high else []):
+            channels.setdefault(pin.net, set()).add(index)
+            left, right = reach.get((index, pin.net), (pin.x, pin.x))
+            reach[index, pin.net] = (min(left, pin.x), max(right, pin.x))
+    guarded = shield is not None and any(net in channels for net in quiet)
+    if guarded:
+        channels.setdefault(shield, set()).update(range(len(stacks)))
+    else:
+        shield = None
+    shared = [net for net in cell.nets() if len(channels.get(net, ())) > 1 or net == shield]
+
+    # a track through a stack that holds quiet nets counts QUIET_WEIGHT times its length,
+    # so that trunks keep long tracks out of the amplifier
+    calm = {index for index in range(len(stacks)) if any((index, net) in reach for net in quiet)}
+    west, east = [], []
+    for net in shared:
+        to_left = to_right = 0
+        for index in sorted(channels[net]):
+            if (index, net) in reach:
+                left, right = reach[index, net]
+                weight = QUIET_WEIGHT if index in calm else 1
+                to_left += weight * right
+                to_right += weight * (right_edge - left)
+        (east if to_right < to_left else west).append(net)
+    trunks = place_trunks(west, channels, 0, -TRUNK_PITCH, quiet)
+    trunks.update(place_trunks(east, channels, right_edge, TRUNK_PITCH, quiet))
+
+    routes = [route_stack(low, high, trunks, quiet, shield) for low, high in stacks]
+
+    # stacks from the bottom up
     floor = Floorplan(cell, {}, None)
-    y, track_y = 0, {}
+    y, track_y, shields, pins = 0, {}, [], []
 
-    def put(row, pins, index, lift):
-        for fp, (dx, dy) in row:
+    def put(row, index, lift):
+        for fp, (dx, dy) in row or ():
             origin = (dx, dy + lift)
             floor.placements[fp.device.name] = Placement(
                 fp.device.name, fp.generator, (um(origin[0]), um(origin[1])), fp.orientation,
                 tuple(um(v) for v in shift(fp.outline, *origin)),
                 tuple(um(v) for v in shift(fp.fixed, *origin)), index)
             floor.devices.append((fp, origin))
-        for pin in pins:
-            pin.y += lift
 
-    for index, (low, high) in enumerate(stacks):
-        start = y
-        if low:
-            lift = y - min(dy + fp.outline[1] for fp, (dx, dy) in low)
-            put(low, stack_pins[index][0], index, lift)
-            y = max(dy + fp.outline[3] for fp, (dx, dy) in low) + lift
-        spans, tracks, count, joins = channel_tracks[index]
-        base = y + CHANNEL_MARGIN + TRACK_HALF
-        for net, k in tracks.items():
-            track_y[index, net] = base + k * TRACK_PITCH
-        if count:
-            y = base + (count - 1) * TRACK_PITCH + TRACK_HALF + CHANNEL_MARGIN
-        if high:
-            lift = y - min(dy + fp.outline[1] for fp, (dx, dy) in high)
-            put(high, stack_pins[index][1], index, lift)
-            y = max(dy + fp.outline[3] for fp, (dx, dy) in high) + lift + ROW_GAP
-        floor.rows.append((um(start), um(y), count))
+    for index, ((low, high), route) in enumerate(zip(stacks, routes)):
+        put(low, index, y + route.low_lift)
+        put(high, index, y + route.high_lift)
+        for pin in route.low_pins + route.high_pins:
+            pins.append((index, Pin(pin.net, pin.x, pin.y + y, pin.style, pin.strip)))
+        for net, level in route.levels.items():
+            track_y[index, net] = y + level
+        for level, left, right in route.guards:
+            shields.append((index, y + level, left, right))
+        floor.rows.append((um(y), um(y + route.top), len(route.levels)))
+        y += route.top + ROW_GAP
 
     shapes = floor.shapes
 
     def rect(layer, x0, y0, x1, y1):
         shapes.append((layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
-    for index, (low, high) in enumerate(stack_pins):
-        for pin in low + high:
-            ty = track_y[index, pin.net]
-            x, py = pin.x, pin.y
-            pad = VIA2_PAD if ty > py else -VIA2_PAD
-            if pin.style == "top":
-                rect("metal4", x - PLATE_HALF, py - PLATE_HALF, x + PLATE_HALF, ty)
-                rect("metal4", x - VIA3_PAD, ty - VIA3_PAD, x + VIA3_PAD, ty + VIA3_PAD)
-                rect("via3", x - VIA3_HALF, ty - VIA3_HALF, x + VIA3_HALF, ty + VIA3_HALF)
-                continue
-            if pin.style == "plate":
-                rect("via2", x - VIA2_HALF, py - VIA2_HALF, x + VIA2_HALF, py + VIA2_HALF)
-                rect("metal2", x - STUB_HALF, py - pad, x + STUB_HALF, ty + pad)
+    cuts = {}
+    for index, pin in pins:
+        ty = track_y[index, pin.net]
+        x, py = pin.x, pin.y
+        if pin.style == "top":
+            rect("metal4", x - PLATE_HALF, py - PLATE_HALF, x + PLATE_HALF, ty)
+            rect("metal4", x - VIA3_PAD, ty - VIA3_PAD, x + VIA3_PAD, ty + VIA3_PAD)
+            rect("via3", x - VIA3_HALF, ty - VIA3_HALF, x + VIA3_HALF, ty + VIA3_HALF)
+            continue
+
+        # a stub covers both of its cuts by their pads, also where the track passes the pin
+        if pin.style == "plate":
+            rect("via2", x - VIA2_HALF, py - VIA2_HALF, x + VIA2_HALF, py + VIA2_HALF)
+            rect("metal2", x - STUB_HALF, min(py, ty) - VIA2_PAD, x + STUB_HALF, max(py, ty) + VIA2_PAD)
+        else:
+            if pin.style == "diff":
+                rect("metal1", min(pin.strip, x) - VIA1_HALF, py - VIA1_HALF,
+                     max(pin.strip, x) + VIA1_HALF, py + VIA1_HALF)
+                rect("metal1", x - VIA1_HALF, py - VIA1_PAD, x + VIA1_HALF, py + VIA1_PAD)
+            elif pin.style in ("gate", "res"):
+                rect("metal1", x - VIA1_PAD, py - VIA1_HALF, x + VIA1_PAD, py + VIA1_HALF)
             else:
-                if pin.style == "diff":
-                    rect("metal1", min(pin.strip, x) - VIA1_HALF, py - VIA1_HALF,
-                         max(pin.strip, x) + VIA1_HALF, py + VIA1_HALF)
-                    rect("metal1", x - VIA1_HALF, py - VIA1_PAD, x + VIA1_HALF, py + VIA1_PAD)
-                elif pin.style in ("gate", "res"):
-                    rect("metal1", x - VIA1_PAD, py - VIA1_HALF, x + VIA1_PAD, py + VIA1_HALF)
-                else:
-                    rect("mcon", x - MCON_HALF, py - MCON_HALF, x + MCON_HALF, py + MCON_HALF)
-                    rect("metal1", x - VIA1_PAD, py - VIA1_PAD, x + VIA1_PAD, py + VIA1_PAD)
-                rect("via1", x - VIA1_HALF, py - VIA1_HALF, x + VIA1_HALF, py + VIA1_HALF)
-                rect("metal2", x - STUB_HALF, py - (VIA1_PAD if ty > py else -VIA1_PAD),
-                     x + STUB_HALF, ty + pad)
+                rect("mcon", x - MCON_HALF, py - MCON_HALF, x + MCON_HALF, py + MCON_HALF)
+                rect("metal1", x - VIA1_PAD, py - VIA1_PAD, x + VIA1_PAD, py + VIA1_PAD)
+            rect("via1", x - VIA1_HALF, py - VIA1_HALF, x + VIA1_HALF, py + VIA1_HALF)
+            rect("metal2", x - STUB_HALF, min(py - VIA1_PAD, ty - VIA2_PAD),
+                 x + STUB_HALF, max(py + VIA1_PAD, ty + VIA2_PAD))
+
+        # stubs of one net closer than a via pitch are joined in metal2 and share one cut
+        if all(abs(x - other) >= VIA2_PITCH for other in cuts.get((index, pin.net), ())):
+            cuts.setdefault((index, pin.net), []).append(x)
             rect("via2", x - VIA2_HALF, ty - VIA2_HALF, x + VIA2_HALF, ty + VIA2_HALF)
-        for net, left, right in channel_tracks[index][3]:
+    for index, route in enumerate(routes):
+        for net, left, right in route.joins:
             ty = track_y[index, net]
             rect("metal2", left - STUB_HALF, ty - VIA2_PAD, right + STUB_HALF, ty + VIA2_PAD)
 
     for (index, net), ty in track_y.items():
-        left, right = channel_tracks[index][0][net]
+        left, right = routes[index].spans[net]
         rect("metal3", left - TRACK_END, ty - TRACK_HALF, right + TRACK_END, ty + TRACK_HALF)
+        floor.tracks.append((index, net, um(ty), um(left - TRACK_END), um(right + TRACK_END)))
+
+    # shields are tracks of their own net on either side of a quiet track, tied at its trunk
+    for index, ty, left, right in shields:
+        rect("metal3", left - TRACK_END, ty - TRACK_HALF, right + TRACK_END, ty + TRACK_HALF)
+        floor.tracks.append((index, shield, um(ty), um(left - TRACK_END), um(right + TRACK_END)))
 
     for net, x in trunks.items():
-        heights = [ty for (index, name), ty in track_y.items() if name == net]
-        rect("metal2", x - STUB_HALF, min(heights) - VIA2_PAD, x + STUB_HALF, max(heights) + VIA2_PAD)
+        heights = sorted({ty for (index, name), ty in track_y.items() if name == net}
+                         | {ty for index, ty, left, right in shields if net == shield})
+        rect("metal2", x - STUB_HALF, heights[0] - VIA2_PAD, x + STUB_HALF, heights[-1] + VIA2_PAD)
         for ty in heights:
             rect("via2", x - VIA2_HALF, ty - VIA2_HALF, x + VIA2_HALF, ty + VIA2_HALF)
+        floor.trunks[net] = um(x)
 
     # labels sit on the first track of each named net
     unused = []
-    for net in list(cell.ports) + [net for net in PROBES if net not in cell.ports]:
-        found = [(index, pin.x) for index, (low, high) in enumerate(stack_pins)
-                 for pin in low + high if pin.net == net]
+    probes = [net for net in hint(cell, "probes") if net not in cell.ports]
+    for net in list(cell.ports) + probes:
+        found = [(index, pin.x) for index, pin in pins if pin.net == net]
         if not found:
             if net in cell.ports:
                 unused.append(net)

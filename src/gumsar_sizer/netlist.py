@@ -12,6 +12,15 @@ MODELS = {
 
 COMPARATOR_PORTS = ("vdd", "vss", "x", "pre_n", "az1", "az2", "az3", "clr", "lat", "out")
 
+# groups that share rows, in the order of the floorplan from the bottom up; nets whose charge
+# holds a sample, the net that shields them, and internal nets labelled for the benches' probes
+COMPARATOR_LAYOUT = {
+    "blocks": (("bias", "start-up"), ("preamplifier",), ("latch", "output")),
+    "quiet": ("x", "i2", "i3"),
+    "shield": "vss",
+    "probes": ("nb", "pb", "st", "o1", "i2", "o2", "i3", "o3", "vr", "on", "op"),
+}
+
 
 @dataclass
 class Device:
@@ -38,6 +47,7 @@ class Cell:
     name: str
     ports: tuple
     devices: list = field(default_factory=list)
+    hints: dict = field(default_factory=dict)
 
     def add(self, name, kind, nets, size, group=""):
         if isinstance(nets, str):
@@ -76,7 +86,7 @@ def load_sizes(path):
 
 def comparator(sizes):
     size = sizes["comparator"]
-    cell = Cell("comparator", COMPARATOR_PORTS)
+    cell = Cell("comparator", COMPARATOR_PORTS, hints=COMPARATOR_LAYOUT)
     bias, startup, latch, logic = size["bias"], size["startup"], size["latch"], size["logic"]
 
     # bias core
