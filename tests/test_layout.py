@@ -123,10 +123,88 @@ def test_build_refuses_an_unknown_cell(tmp_path):
         layout.build("unknown", SIZES, tmp_path)
 
 
-
 def test_port_without_a_device_gets_a_labelled_pad():
     cell = netlist.comparator(netlist.load_sizes(ROOT / "design/sizes.yaml"))
     cell.devices = [device for device in cell.devices if device.name != "az1"]
     floor = layout.floorplan(cell)
     labels = {net: port for net, port, box in floor.labels}
     assert labels.get("az1") is True
+
+
+def stack_nets(cell, floor):
+    found = set()
+    for device in cell.devices:
+        roles = netlist.MODELS[device.kind][1]
+        for role in roles:
+            if role not in ("b", "body"):
+                found.add((floor.placements[device.name].row, device.pin(role)))
+    return found
+
+
+def test_every_net_has_a_track_where_it_has_pins(cell, floor):
+    tracks = {(index, net) for index, net, y, left, right in floor.tracks}
+    assert stack_nets(cell, floor) <= tracks
+
+
+def test_nets_of_several_stacks_ride_a_trunk(cell, floor):
+    stacks = {}
+    for index, net in stack_nets(cell, floor):
+        stacks.setdefault(net, set()).add(index)
+    for net, found in stacks.items():
+        if len(found) > 1:
+            assert net in floor.trunks, net
+
+
+def test_only_the_shield_runs_beside_a_quiet_net(cell, floor):
+    quiet, shield = cell.hints["quiet"], cell.hints["shield"]
+    pitch = layout.um(layout.TRACK_PITCH)
+    for index, net, y, left, right in floor.tracks:
+        if net not in quiet:
+            continue
+        for other in floor.tracks:
+            near = other[0] == index and abs(other[2] - y) < 1.5 * pitch
+            if near and other[1] != net and other[3] < right and left < other[4]:
+                assert other[1] == shield, (net, other)
+        for step in (-pitch, pitch):
+            assert any(other[0] == index and other[1] == shield and abs(other[2] - y - step) < 1e-6
+                       and other[3] <= left and right <= other[4] for other in floor.tracks), (net, step)
+
+
+def test_tracks_keep_clear_of_the_capacitor_plates(floor):
+    clearance = layout.um(layout.MIM_CLEARANCE)
+    half = layout.um(layout.TRACK_HALF)
+    for placement in floor.placements.values():
+        if placement.generator != "sky130_fd_pr__cap_mim_m3_1":
+            continue
+        x0, y0, x1, y1 = placement.box
+        for index, net, y, left, right in floor.tracks:
+            assert not (left < x1 + clearance and x0 - clearance < right
+                        and y - half < y1 and y0 < y + half), (placement.name, net)
+
+
+def test_area_is_within_the_budget(floor):
+    assert floor.area <= 4000
+
+
+def test_generator_names_no_net_of_the_cell(cell):
+    source = (ROOT / "src" / "gumsar_sizer" / "layout.py").read_text()
+    for net in cell.nets():
+        assert f'"{net}"' not in source, net
+
+
+def test_cell_without_hints_is_still_placed_and_routed():
+    cell = comparator()
+    cell.hints = {}
+    floor = layout.floorplan(cell)
+    assert sorted(floor.placements) == sorted(device.name for device in cell.devices)
+    tracks = {(index, net) for index, net, y, left, right in floor.tracks}
+    assert stack_nets(cell, floor) <= tracks
+
+
+def test_new_group_and_net_are_placed():
+    cell = comparator()
+    cell.add("extra", "nfet", "spare spare vss vss", {"w": 1.0, "l": 0.5}, "spare")
+    floor = layout.floorplan(cell)
+    assert "extra" in floor.placements
+    for a, b in combinations(floor.placements.values(), 2):
+        assert not interiors_meet(a.fixed, b.fixed), (a.name, b.name)

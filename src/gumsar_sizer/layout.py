@@ -14,7 +14,7 @@ RESISTOR_GENERATORS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5
 MAGIC_TIMEOUT = 600
 
 # the least area is sought among floorplans whose sides differ by at most this ratio
-MAX_ASPECT = 4.0
+MAX_ASPECT = 4
 
 
 def units(length):
@@ -41,19 +41,20 @@ TRACK_PITCH = units(0.74)
 TRACK_END = units(0.3)
 TRACK_GAP = units(0.9)
 TRUNK_PITCH = units(0.6)
-CHANNEL_MARGIN = units(0.5)
 ROW_GAP = units(1.0)
 FAMILY_GAP = units(1.0)
 CAP_GAP = units(1.5)
 PAD_HALF = units(0.3)
-
+WIDTH_STEP = units(1.0)
 NWELL_GAP = units(2.0)
+STUB_CLEAR = units(0.5)
+
+# a net takes the least crowded of the lowest SPARE_LEVELS + 1 free levels
+SPARE_LEVELS = 1
 
 # without a shield net, quiet tracks keep this many empty tracks on either side
 QUIET_TRACKS = 3
-STUB_CLEAR = units(0.5)
 QUIET_WEIGHT = 4
-SPARE_LEVELS = 1
 QUIET_TRUNK_GAP = units(4.0)
 PLATE_HALF = units(0.15)
 MIM_CLEARANCE = units(1.25)
@@ -209,12 +210,20 @@ FOOTPRINTS = {"nfet": mos_footprint, "pfet": mos_footprint, "res": resistor_foot
 
 
 def footprints(cell, facing="up"):
+    # the substrate and every n-well are each tied to one net, named by the cell or else
+    # taken from its first device of that kind
+    substrate = hint(cell, "substrate", None)
+    well = hint(cell, "well", None)
     found = []
     for device in cell.devices:
-        if device.kind in ("nfet", "res") and device.nets[-1] != "vss":
-            raise ValueError(f"{device.name}: only vss may tap the substrate")
-        if device.kind == "pfet" and device.pin("b") != "vdd":
-            raise ValueError(f"{device.name}: every n-well is tied to vdd")
+        if device.kind in ("nfet", "res"):
+            substrate = substrate or device.nets[-1]
+            if device.nets[-1] != substrate:
+                raise ValueError(f"{device.name}: only {substrate} may tap the substrate")
+        if device.kind == "pfet":
+            well = well or device.pin("b")
+            if device.pin("b") != well:
+                raise ValueError(f"{device.name}: every n-well is tied to {well}")
         found.append(FOOTPRINTS[device.kind](device, facing))
     return found
 
@@ -712,9 +721,8 @@ def floorplan(cell, width=None):
     widest = max(fp.outline[2] - fp.outline[0] for fp in prints)
     total = sum(fp.outline[2] - fp.outline[0] for fp in prints)
     best = None
-    for k in range(41):
+    for trial in range(widest, min(total, MAX_ASPECT * widest) + 1, WIDTH_STEP):
         for share in (True, False):
-            trial = widest + (total - widest) * k // 40
             candidate = plan(cell, trial, share)
             aspect = max(candidate.width, candidate.height) / min(candidate.width, candidate.height)
             score = (aspect > MAX_ASPECT, round(candidate.area, 3), aspect)

@@ -12,10 +12,13 @@ MODELS = {
 
 COMPARATOR_PORTS = ("vdd", "vss", "x", "pre_n", "az1", "az2", "az3", "clr", "lat", "out")
 
-# groups that share rows, in the order of the floorplan from the bottom up; nets whose charge
-# holds a sample, the net that shields them, and internal nets labelled for the benches' probes
+# groups that share rows, from the bottom of the floorplan up; the nets that tie the substrate
+# and the n-wells; nets whose charge holds a sample and the net that shields them; internal
+# nets labelled for the benches' probes
 COMPARATOR_LAYOUT = {
     "blocks": (("bias", "start-up"), ("preamplifier",), ("latch", "output")),
+    "substrate": "vss",
+    "well": "vdd",
     "quiet": ("x", "i2", "i3"),
     "shield": "vss",
     "probes": ("nb", "pb", "st", "o1", "i2", "o2", "i3", "o3", "vr", "on", "op"),

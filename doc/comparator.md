@@ -47,7 +47,7 @@ The figures below are first-order estimates. The simulated figures are in the ne
 | supply current | 7.0 uA: bias core 1.4, stage 1 1.4, stages 2 and 3 1.4, replica 0.7, isolating pair and differential stage 1.4, start-up stack 0.5, precharge of 1.27 pF by 2.5 V at 100 kHz 0.3 | 8 uA |
 | stage gain | about 35: gm/ID of 16 at L = 0.5 um times an Early voltage of about 2 V | |
 | attenuation of a coupling | 0.5: cc and cg equal (19.8 fF each) against about 5 fF of gate and switch | |
-| open-loop time constant | about 80 ns: 35 / (16 x 0.68 uA) x (19.8 fF + 5 fF of wiring), and about twice that once the 25 fF to 30 fF of extracted wiring on o1 and o2 are counted | 120 ns for gap1 (600 ns), 90 ns for gap2 (450 ns) |
+| open-loop time constant | about 80 ns: 35 / (16 x 0.68 uA) x (19.8 fF + 5 fF of wiring), and about 1.3 times that once the 7 fF to 10 fF of extracted wiring on o1 and o2 are counted | 120 ns for gap1 (600 ns), 90 ns for gap2 (450 ns) |
 | injection of az1 on X | 0.7 mV: half of 1.2 fC of channel charge plus 0.3 fC of overlap on 1.27 pF, 0.12 LSB referred to VIN, stored by stage 2 | |
 | injection of az3 on i3 | about 20 mV on 45 fF; divided by the gain of stages 1 and 2 and two attenuations (35 x 0.5)², 0.07 mV at X or 0.01 LSB | 0.1 LSB |
 | latch and replica offset | 30 mV divided by about 10,000, under 0.001 LSB | |
@@ -57,7 +57,38 @@ The X-referred size of one LSB is VREF/256 times C1 over the total capacitance a
 
 ## Layout
 
-The layout generator places the devices in rows by kind and routes every net on its own metal3 track in the channels between rows, with metal2 trunks on the left for nets that reach several channels. The nets that hold a sample (x, i2, i3) are kept apart: each has a track of its own with three empty tracks on either side, and a trunk 4 um clear of the others. Before that, x had 1.9 fF to out and 7.5 fF to the start-up node st, and the decision of one trial moved x by 0.8 LSB. The coupling of the az3 gate wiring to i3 (about 0.5 fF) still adds to the injection of az3, which no later stage stores, and small changes of the device list move the routing enough to change the comparator-only residual by 0.1 LSB. This sensitivity is the main open weakness of the cell.
+The layout generator (gumsar_sizer.layout) draws every device with the kit's own generator and routes the cell in metal2 and metal3. It places whatever device list the netlist gives, by the group of each device and the layout hints of the cell, and names no net of its own.
+
+| Hint | Use |
+|---|---|
+| blocks | groups that share rows, from the bottom of the cell up: bias and start-up, the preamplifier, then the latch and the output latch |
+| substrate, well | the nets that tap the substrate (vss) and the n-wells (vdd) |
+| quiet | nets whose charge holds a sample (x, i2, i3) |
+| shield | the net of the tracks drawn beside every quiet track (vss) |
+| probes | internal nets that get a label for the benches |
+
+Each block has rows of its own. The nfets, resistors and MIM capacitors of a block are placed in lower rows and its pfets in upper rows facing them, both in the order of the device list, so that each stage sits with its coupling and grounded capacitors and matched devices are side by side. Each pfet is moved over the lower pins of its own nets, and it abuts its neighbour unless that would move it by more than half the n-well gap of 2 um. A block is mirrored where that brings its nets closer to the same nets in the blocks below. The width of the cell is the one of least area among widths 1 um apart.
+
+Every net has one metal3 track in each pair of rows that it reaches. The tracks run over both rows and the gap between them, and keep 1.25 um from every MIM bottom plate, so the rows need no routing channel. Metal2 stubs join the pins to the tracks. A net that reaches more than one pair of rows also has a metal2 trunk on the left or right side of the cell, whichever gives the shorter tracks. A track through the rows of a quiet net counts four times its length in that choice, so that long tracks stay out of the preamplifier. Each quiet track has a vss track on either side over its whole length, tied to the vss trunk, so that no other wire runs beside it.
+
+The table gives the sum of the extracted capacitances of each net, and the coupling between the nets named, from `signoff extract signoff/sar_adc.toml comparator` after `make all`. The earlier floorplan, with rows by device kind, routing channels and trunks on the left only, is the one of commit e83aa25.
+
+| Net | Rows by kind (e83aa25) | Blocks (this layout) |
+|---|---|---|
+| cell area | 46.7 um x 169.8 um, 7926 um2 | 56.5 um x 59.9 um, 3386 um2 |
+| o1 | 24.2 fF | 9.9 fF |
+| o2 | 24.2 fF | 7.2 fF |
+| o3 | 31.4 fF | 11.7 fF |
+| x | 17.2 fF | 3.6 fF |
+| i2 | 15.5 fF | 8.3 fF |
+| i3 | 9.2 fF | 8.3 fF |
+| out and outb to i2 | 0.26 fF | none |
+| out and outb to i3 | 0.006 fF | none |
+| az3 to i3 | 0.49 fF | 0.12 fF |
+
+Most of the capacitance of i2 and i3 is to vss, through the shields and the grounded capacitors' own plates, and most of that of o1 and o2 is to vss and vdd. The injection of az3 through its gate wiring is still stored by no later stage.
+
+On the extracted cell, `signoff sim signoff/sar_adc.toml offset --corner tt --samples 0` gives a residual of 0.055 LSB and a comparator-only residual of 0.039 LSB with this layout (commit d23fea7), against 0.039 LSB and 0.024 LSB with the earlier one (commit e83aa25). The difference is one step of the bench's search. The figures in the next section were simulated on the earlier layout.
 
 ## Simulated figures
 
