@@ -1,7 +1,7 @@
 * mean supply current of the comparator over whole conversions at 100 ks/s
 .include input_array.spice
 .param vref=3.0 tcycle=1000n period={10*tcycle}
-.param tpre=100n taz=120n gap1=600n gap2=450n tclr=100n tlatch=700n wlat=80n tedge=2n
+.param tpre=40n taz=50n gap1=600n gap2=450n tclr=100n tlatch=700n wlat=80n tedge=2n
 
 vsup vdd 0 {vdd}
 vvref vref 0 {vref}

@@ -1,5 +1,5 @@
 * phases of the comparator: precharge of x, ordered release, clamp and latch in every bit cycle
-.param tpre=100n taz=120n gap1=600n gap2=450n tclr=100n tlatch=700n wlat=80n tedge=2n
+.param tpre=40n taz=50n gap1=600n gap2=450n tclr=100n tlatch=700n wlat=80n tedge=2n
 .param trel1={tcycle-300n} trel2={tcycle-300n+gap1} trel3={tcycle-300n+gap1+gap2} tconv={2*tcycle}
 
 vpre pre_n 0 pwl 0 0 {tpre} 0 {tpre+tedge} {vdd}

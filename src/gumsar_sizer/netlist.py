@@ -101,6 +101,13 @@ def comparator(sizes):
     for k in range(int(bias["decoupling"]["count"])):
         side = float(bias["decoupling"]["side_um"])
         cell.add(f"bc{k}", "mim", "pb vdd", {"w": side, "l": side}, "bias")
+    for k in range(int(bias.get("ground", {}).get("count", 0))):
+        side = float(bias["ground"]["side_um"])
+        cell.add(f"bg{k}", "mim", "nb vss", {"w": side, "l": side}, "bias")
+    cell.add("bq", "nfet", "pc nb vss vss", bias["nmos"], "bias")
+    cell.add("bd", "pfet", "pc pc vdd vdd", bias["pmos"], "bias")
+    side = float(bias["decoupling"]["side_um"])
+    cell.add("bcc", "mim", "pc vdd", {"w": side, "l": side}, "bias")
     segments = int(bias["resistor"]["segments"])
     taps = ["rs"] + [f"rs{k + 1}" for k in range(segments - 1)] + ["vss"]
     for k in range(segments):
@@ -120,11 +127,18 @@ def comparator(sizes):
     for k, stage in enumerate(stages, start=1):
         into = "x" if k == 1 else f"i{k}"
         out = f"o{k}"
-        cell.add(f"an{k}", "nfet", (out, into, "vss", "vss"), stage["nmos"], "preamplifier")
-        cell.add(f"ap{k}", "pfet", (out, "pb", "vdd", "vdd"), stage["load"], "preamplifier")
+        source = f"s{k}" if "shift" in stage else "vss"
+        cell.add(f"an{k}", "nfet", (out, into, source, "vss"), stage["nmos"], "preamplifier")
+        if "shift" in stage:
+            cell.add(f"as{k}", "nfet", (source, source, "vss", "vss"), stage["shift"], "preamplifier")
+        cell.add(f"ap{k}", "pfet", (out, "pb" if k == 1 else "pc", "vdd", "vdd"), stage["load"], "preamplifier")
         cell.add(f"az{k}", "nfet", (into, f"az{k}", out, "vss"), stage["switch"], "preamplifier")
-        if k == 1:
-            cell.add(f"cl{k}", "nfet", (out, "clr", "vr", "vss"), size["clamp"], "preamplifier")
+        if "pswitch" in stage:
+            cell.add(f"azp{k}", "pfet", (into, f"az{k}b", out, "vdd"), stage["pswitch"], "preamplifier")
+            cell.add(f"azi{k}", "nfet", (f"az{k}b", f"az{k}", "vss", "vss"), logic["nmos"], "preamplifier")
+            cell.add(f"azj{k}", "pfet", (f"az{k}b", f"az{k}", "vdd", "vdd"), logic["pmos"], "preamplifier")
+        if k == 1 and "clamp" in size:
+            cell.add(f"cl{k}", "nfet", (out, "clr", "vc", "vss"), size["clamp"]["switch"], "preamplifier")
         if k < len(stages):
             side = float(stage["coupling_um"])
             cell.add(f"cc{k}", "mim", (f"i{k + 1}", out), {"w": side, "l": side}, "preamplifier")
@@ -132,25 +146,33 @@ def comparator(sizes):
             cell.add(f"cg{k}", "mim", (f"i{k + 1}", "vss"), {"w": side, "l": side}, "preamplifier")
     last = f"o{len(stages)}"
 
-    # latch reference
-    cell.add("rn", "nfet", "vr vr vss vss", size["replica"]["nmos"], "latch")
-    cell.add("rp", "pfet", "vr pb vdd vdd", size["replica"]["load"], "latch")
+    # replica of stage 1 for the clamp level
+    if "clamp" in size:
+        clamp = size["clamp"]
+        cell.add("cn", "nfet", "vc vc sc vss", clamp["nmos"], "preamplifier")
+        cell.add("cs", "nfet", "sc sc vss vss", clamp["shift"], "preamplifier")
+        cell.add("cp", "pfet", "vc pb vdd vdd", clamp["load"], "preamplifier")
 
-    # an isolating pair with diode loads, then a differential stage and an inverter, so that the
-    # latch gets rail-to-rail inputs and no parasitic imbalance of its wiring can outweigh the decision;
-    # the inverter is long because its input rests near mid-rail while the stages are auto-zeroed
-    cell.add("dn0", "nfet", ("a1", last, "ta", "vss"), latch["pair"], "latch")
-    cell.add("dn1", "nfet", "a2 vr ta vss", latch["pair"], "latch")
-    cell.add("dp0", "pfet", "a1 a1 vdd vdd", latch["diode"], "latch")
-    cell.add("dp1", "pfet", "a2 a2 vdd vdd", latch["diode"], "latch")
-    cell.add("dt", "nfet", "ta nb vss vss", bias["nmos"], "latch")
-    cell.add("en0", "nfet", "r a2 tb vss", latch["pair"], "latch")
-    cell.add("en1", "nfet", "b2 a1 tb vss", latch["pair"], "latch")
-    cell.add("ep0", "pfet", "r b2 vdd vdd", latch["mirror"], "latch")
-    cell.add("ep1", "pfet", "b2 b2 vdd vdd", latch["mirror"], "latch")
-    cell.add("et", "nfet", "tb nb vss vss", bias["nmos"], "latch")
-    cell.add("eq", "nfet", "rb r vss vss", latch["inverter"]["nmos"], "latch")
-    cell.add("er", "pfet", "rb r vdd vdd", latch["inverter"]["pmos"], "latch")
+    # replica of the last stage for the latch driver
+    cell.add("rn", "nfet", "vr vr vss vss", size["replica"]["nmos"], "latch")
+    cell.add("rp", "pfet", "vr pc vdd vdd", size["replica"]["load"], "latch")
+
+    # latch driver: mirror-load pair, then a common-source pfet with a current sink and an inverter, so that
+    # both latch inputs reach the rails; the pfet is wider than the mirror so that r rests high at balance
+    driver = size["driver"]
+    cell.add("dbp", "pfet", "nd pc vdd vdd", driver["bias"]["pmos"], "latch")
+    cell.add("dbn", "nfet", "nd nd vss vss", driver["bias"]["nmos"], "latch")
+    side = float(driver["bias"]["decoupling_um"])
+    cell.add("dbc", "mim", "nd vss", {"w": side, "l": side}, "latch")
+    cell.add("dn0", "nfet", ("a1", last, "ta", "vss"), driver["pair"], "latch")
+    cell.add("dn1", "nfet", "m vr ta vss", driver["pair"], "latch")
+    cell.add("dp0", "pfet", "a1 a1 vdd vdd", driver["mirror"], "latch")
+    cell.add("dp1", "pfet", "m a1 vdd vdd", driver["mirror"], "latch")
+    cell.add("dt", "nfet", "ta nd vss vss", driver["tail"], "latch")
+    cell.add("ds", "pfet", "r m vdd vdd", driver["source"], "latch")
+    cell.add("dk", "nfet", "r nd vss vss", driver["sink"], "latch")
+    cell.add("eq", "nfet", "rb r vss vss", driver["inverter"]["nmos"], "latch")
+    cell.add("er", "pfet", "rb r vdd vdd", driver["inverter"]["pmos"], "latch")
 
     # strongarm latch
     cell.add("lt", "nfet", "tl lat vss vss", latch["tail"], "latch")
