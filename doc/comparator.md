@@ -2,13 +2,13 @@
 
 The comparator decides the sign of X, the common top plate of the capacitor array, against the level that X held when it was released from auto-zero. It follows the sampling comparator of part a of "CMOS Successive-Approximation A/D Converter": during sampling the first amplifier stage is closed in unity feedback through X, so that X stores the stage's own trip point, and after the release every later change of X is amplified open loop.
 
-The preamplifier has three common-source stages, each an nfet_g5v0d10v5 input with a pfet_g5v0d10v5 current-source load. Stage 1 takes X at its gate. Stages 2 and 3 are coupled by MIM capacitors (cc1, cc2), and each has a grounded MIM capacitor (cg1, cg2) on its input, so that a full swing of the stage before moves the input by only half of it and never forward-biases the switch junction there. Each stage has its own auto-zero switch from output to input (az1, az2, az3). The stages are released in order, first stage first, so that each later stage stores the charge-injection error of the one before it. A clamp switch on the output of stage 1 (clr) ties o1 to the replica level vr at the start of each bit cycle. It touches no floating node, so it stores no charge and only shortens the recovery from the previous trial. Clamps on o2 and o3 were tried and removed, because the charge injection of az2 leaves o2 stored about 0.5 V above vr, and pulling it back to vr in every bit cycle cost more settling than it saved. Stage 1 runs at twice the current of stages 2 and 3 (1.36 uA), so that it settles in time with the wiring of the extracted layout.
+The preamplifier has three common-source stages, each an nfet_g5v0d10v5 input with a pfet_g5v0d10v5 current-source load. Stage 1 takes X at its gate and has a diode-connected nfet of the same size in its source (s1), so that its trip point, which is the level that X stores, lies two gate-source voltages above vss (1.2 V to 1.9 V over the corners) instead of one. The first trial moves X by up to 0.65 V either way, so X then stays clear of both rails at every corner and crossing, where a plain nfet input left it at 0.53 V at sf and 125 C. The auto-zero switch of stage 1 is a transmission gate (az1 with its own inverter for az1b), because the nfet alone would not pass a level this high at 3.0 V. Stages 2 and 3 are coupled by MIM capacitors (cc1, cc2), and each has a grounded MIM capacitor (cg1, cg2) on its input, so that a full swing of the stage before moves the input by only half of it and never forward-biases the switch junction there. Each of stages 2 and 3 has an nfet auto-zero switch from output to input (az2, az3). The stages are released in order, first stage first, so that each later stage stores the charge-injection error of the one before it. Stage 1 runs at four times the bias current (1.3 uA), so that it settles in time with the 1.27 pF at X and the wiring of o1, and stages 2 and 3 at twice the bias current.
 
-The last stage output o3 is compared with vr, the output of a diode-connected replica of a stage. An isolating nfet pair with diode loads turns o3 - vr into a small difference between two low-impedance nodes (a1, a2), so that nothing behind it can kick o3 back. A differential stage with a mirror load and an inverter then give a rail-to-rail pair (r, rb), which a strongarm latch resolves while lat is high. With one input of the latch fully off, no imbalance of the latch's wiring can outweigh the decision, which an earlier version with the latch on a1 and a2 showed after extraction. A set-reset latch of two NAND gates holds the decision while the strongarm latch is reset.
+The last stage output o3 is compared with vr, the output of a diode-connected replica of a later stage. A differential pair with a mirror load (dn0, dn1, dp0, dp1) turns o3 - vr into a single-ended swing at m, which drives a common-source pfet (ds) against a current sink (dk). The pfet is wider than the mirror, so that r rests high at balance and swings from rail to rail, and an inverter makes rb from r. Both latch inputs therefore reach the rails at every corner and supply, where the earlier driver stopped r at the tail node of its pair (1.50 V at tt and 3.6 V, so that the latch saw no difference). A strongarm latch resolves r and rb while lat is high, and a set-reset latch of two NAND gates holds the decision while the strongarm latch is reset. The port clr is kept in the port list and drives nothing. No clamp is needed, because the overdrive row is met without one, and a clamp of a single-ended stage to a reference level would store the charge that the architecture forbids.
 
-All bias comes from vdd. A beta-multiplier of nfets with a 4:1 ratio and a res_high_po resistor of four segments sets about 0.68 uA, which pfet mirrors copy into the three stages and the replica. The gate line pb of the mirrors is decoupled to vdd by two MIM capacitors, because without them the swing of o3 reached pb through the load's gate-drain capacitance and made the three stages ring after a large overdrive at ff_cold. A start-up branch (a long pfet stack, a sense nfet and a kick nfet) pulls pb down while the bias is off and is shut off by the bias once it runs.
+All bias comes from vdd. A beta-multiplier of nfets with a 4:1 ratio and a res_high_po resistor of eight segments sets about 0.32 uA. The gate line pb mirrors it into stage 1. A second line pc, made by a mirror of nb into a diode-connected pfet, feeds stages 2 and 3, the replica and the bias of the latch driver, so that the swing of stages 2 and 3 cannot reach the load of stage 1. The driver has its own nfet bias line nd for its tail and sink. Each line is decoupled by MIM capacitors (pb and pc to vdd, nd to vss), because without them the swing of o3 reached the gate line through the load's gate-drain capacitance and made the stages ring after a large overdrive. A start-up branch (a stack of six long pfets, a sense nfet and a kick nfet) pulls pb down while the bias is off and is shut off by the bias once it runs.
 
-Before stage 1 is closed, a pfet precharges X to vdd. Stage 1 then pulls X down to its trip point through its own input transistor, which is fast from above. From below, the 0.68 uA load would need about 2 us to lift the 1.27 pF at X by 1.5 V.
+Before stage 1 is closed, a pfet precharges X to vdd. Stage 1 then pulls X down to its trip point through its own input transistor, which is fast from above, while from below the load current would need microseconds to lift the 1.27 pF at X.
 
 ## Ports
 
@@ -29,8 +29,8 @@ The benches use the conversion timing at 125 kS/s (a cycle of 800 ns, ten cycles
 
 | Phase | Time |
 |---|---|
-| pre_n low | 0 to 100 ns |
-| az1 high | 120 ns to 500 ns |
+| pre_n low | 0 to 40 ns |
+| az1 high | 50 ns to 500 ns |
 | az2 high | 0 to 1100 ns |
 | az3 high | 0 to 1550 ns |
 | trial starts (C1 to VSS, d7 to VREF) | 1600 ns |
