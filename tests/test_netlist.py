@@ -110,3 +110,30 @@ def test_input_array_holds_64_units_of_the_sized_side():
     assert sum(device.pin("bottom") == "c1" for device in cell.devices) == 32
     assert sum(device.pin("bottom") == "d7" for device in cell.devices) == 16
     assert {(device.w, device.l) for device in cell.devices} == {(3.0, 3.0)}
+
+
+# transistors wider than the layout hint
+def test_wide_transistor_is_split_into_equal_pieces_of_the_same_total_width():
+    cell = netlist.Cell("probe", ("a",), hints={"widest": 4.0})
+    cell.add("m0", "nfet", "a g vss vss", {"w": 12.0, "l": 0.5})
+    cell.add("m1", "pfet", "a g vdd vdd", {"w": 4.0, "l": 0.5})
+    pieces = [device for device in cell.devices if device.name.startswith("m0")]
+    assert [device.name for device in pieces] == ["m0_0", "m0_1", "m0_2"]
+    assert {device.w for device in pieces} == {4.0}
+    assert sum(device.w for device in pieces) == pytest.approx(12.0)
+    assert [device.name for device in cell.devices if device.name.startswith("m1")] == ["m1"]
+
+
+def test_split_keeps_the_piece_width_on_the_grid():
+    cell = netlist.Cell("probe", ("a",), hints={"widest": 4.0})
+    cell.add("m0", "nfet", "a g vss vss", {"w": 10.01, "l": 0.5})
+    widths = [device.w for device in cell.devices]
+    assert len(widths) == 7 and sum(widths) == pytest.approx(10.01)
+    assert all(abs(w / netlist.GRID - round(w / netlist.GRID)) < 1e-6 for w in widths)
+
+
+def test_resistor_and_capacitor_are_never_split():
+    cell = netlist.Cell("probe", ("a",), hints={"widest": 1.0})
+    cell.add("r0", "res", "a b vss", {"w": 5.73, "l": 20.0})
+    cell.add("c0", "mim", "a b", {"w": 8.0, "l": 8.0})
+    assert [device.name for device in cell.devices] == ["r0", "c0"]

@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -10,13 +11,17 @@ MODELS = {
     "res": ("sky130_fd_pr__res_high_po", ("a", "b", "body")),
 }
 
+# drawing grid of the kit in um
+GRID = 0.005
+
 COMPARATOR_PORTS = ("vdd", "vss", "x", "pre_n", "az1", "az2", "az3", "clr", "lat", "out")
 
-# groups that share rows, from the bottom of the floorplan up; the nets that tie the substrate
-# and the n-wells; nets whose charge holds a sample and the net that shields them; internal
-# nets labelled for the benches' probes
+# groups that share rows, from the bottom of the floorplan up; the widest transistor drawn
+# in one piece; the nets that tie the substrate and the n-wells; nets whose charge holds a
+# sample and the net that shields them; internal nets labelled for the benches' probes
 COMPARATOR_LAYOUT = {
     "blocks": (("bias", "start-up"), ("preamplifier",), ("latch", "output")),
+    "widest": 4.0,
     "substrate": "vss",
     "well": "vdd",
     "quiet": ("x", "i2", "i3"),
@@ -59,7 +64,26 @@ class Cell:
             raise ValueError(f"{name}: {kind} takes {len(MODELS[kind][1])} nets, not {len(nets)}")
         if any(device.name == name for device in self.devices):
             raise ValueError(f"{self.name}: device {name} is defined twice")
-        self.devices.append(Device(name, kind, nets, float(size["w"]), float(size["l"]), group))
+        w, l = float(size["w"]), float(size["l"])
+        pieces = self.pieces(kind, w)
+        if pieces == 1:
+            self.devices.append(Device(name, kind, nets, w, l, group))
+            return
+        for k in range(pieces):
+            self.devices.append(Device(f"{name}_{k}", kind, nets, round(w / pieces, 3), l, group))
+
+    def pieces(self, kind, w):
+        # a transistor wider than the hint is drawn as equal pieces in parallel; the count is the
+        # least one whose piece width lies on the 5 nm grid, so that the total width is kept exactly
+        widest = self.hints.get("widest")
+        if kind not in ("nfet", "pfet") or not widest or w <= widest:
+            return 1
+        least = math.ceil(w / widest - 1e-9)
+        for count in range(least, 4 * least + 1):
+            grid = w / count / GRID
+            if abs(grid - round(grid)) < 1e-6:
+                return count
+        raise ValueError(f"{self.name}: no split of w={w:g} into pieces of at most {widest:g} on the grid")
 
     def nets(self):
         found = dict.fromkeys(self.ports)
