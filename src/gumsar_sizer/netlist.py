@@ -21,7 +21,7 @@ COMPARATOR_PORTS = ("vdd", "vss", "x", "pre_n", "az1", "az2", "az3", "clr", "lat
 # sample and the net that shields them; internal nets labelled for the benches' probes
 COMPARATOR_LAYOUT = {
     "blocks": (("bias", "start-up"), ("preamplifier",), ("latch", "output")),
-    "widest": 4.0,
+    "widest": 6.0,
     "substrate": "vss",
     "well": "vdd",
     "quiet": ("x", "i2", "i3"),
