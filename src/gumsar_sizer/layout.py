@@ -693,10 +693,14 @@ def stack_rows(cell, width, share):
     return stacks
 
 
-def place_trunks(nets, channels, origin, step, quiet):
+def place_trunks(nets, channels, origin, step, quiet, shield=None):
+    # a quiet trunk sits outside the shield's own trunk, so that its only near neighbour is the
+    # shield; without the shield on its side it keeps QUIET_TRUNK_GAP from the other trunks
+    calm = [name for name in quiet if name in nets]
+    guard = shield if calm and shield in nets else None
     trunks, reach = {}, []
     for net in sorted(nets, key=lambda name: (min(channels[name]), -max(channels[name]), name)):
-        if net in quiet:
+        if net in quiet or net == guard:
             continue
         for k, top in enumerate(reach):
             if min(channels[net]) > top:
@@ -707,7 +711,11 @@ def place_trunks(nets, channels, origin, step, quiet):
         reach[k] = max(channels[net])
         trunks[net] = origin + step * (k + 1)
     edge = origin + step * len(reach)
-    for net in [name for name in quiet if name in nets]:
+    if guard is not None:
+        edge += step
+        trunks[guard] = edge
+        edge += step - QUIET_TRUNK_GAP * (1 if step > 0 else -1)
+    for net in calm:
         edge += QUIET_TRUNK_GAP * (1 if step > 0 else -1)
         trunks[net] = edge
     return trunks
@@ -747,8 +755,8 @@ def plan(cell, width, share=True):
                 to_left += weight * right
                 to_right += weight * (right_edge - left)
         (east if to_right < to_left else west).append(net)
-    trunks = place_trunks(west, channels, 0, -TRUNK_PITCH, quiet)
-    trunks.update(place_trunks(east, channels, right_edge, TRUNK_PITCH, quiet))
+    trunks = place_trunks(west, channels, 0, -TRUNK_PITCH, quiet, shield)
+    trunks.update(place_trunks(east, channels, right_edge, TRUNK_PITCH, quiet, shield))
 
     routes = [route_stack(low, high, trunks, quiet, shield) for low, high in stacks]
 
@@ -856,7 +864,7 @@ def plan(cell, width, share=True):
 
     # a port that no device uses still gets a pad of its own, below the cell, so that it can be extracted
     for k, net in enumerate(unused):
-        x, y = units(2.0) * k, -units(2.0)
+        x, y = units(2.0) * k, -units(0.65)
         rect("metal3", x - PAD_HALF, y - PAD_HALF, x + PAD_HALF, y + PAD_HALF)
         floor.labels.append((net, True, (x - 20, y - 20, x + 20, y + 20)))
 
