@@ -199,7 +199,68 @@ def test_tracks_keep_clear_of_the_capacitor_plates(floor):
 
 
 def test_area_is_within_the_budget(floor):
-    assert floor.area <= 4000
+    assert floor.area <= 4600
+
+
+def test_quiet_nets_ride_no_trunk(cell, floor):
+    assert not set(cell.hints["quiet"]) & set(floor.trunks)
+
+
+def test_series_chains_are_drawn_as_one_array(cell, floor):
+    found = {tuple(device.name for device in chain) for chain in layout.chains(cell)}
+    assert ("sp0", "sp1", "sp2", "sp3", "sp4", "sp5") in found
+    assert tuple(f"br{k}" for k in range(8)) in found
+    arrays = [fp for fp, origin in floor.devices if len(fp.devices) > 1]
+    assert len(arrays) == len(found)
+    for fp in arrays:
+        count = len(fp.devices)
+        assert fp.params.get("nx", 1) * fp.params.get("m", 1) == count
+        assert len([wire for wire in fp.wires if wire[0] == "metal1"]) >= count - 1
+
+
+def test_chain_pins_take_columns_of_their_own(cell):
+    for chain in layout.chains(cell):
+        fp = layout.footprints(netlist.Cell("probe", cell.ports, list(chain), cell.hints))[0]
+        xs = sorted(pin.x for pin in fp.pins + [fp.tap])
+        assert all(b - a >= layout.COLUMN_PITCH for a, b in zip(xs, xs[1:])), chain[0].name
+
+
+def test_short_transistors_are_not_chained():
+    cell = netlist.Cell("probe", ("a", "b"), hints={})
+    cell.add("m0", "nfet", "a g n vss", {"w": 1.0, "l": 0.5})
+    cell.add("m1", "nfet", "n g b vss", {"w": 1.0, "l": 0.5})
+    assert layout.chains(cell) == []
+    cell = netlist.Cell("probe", ("a", "b"), hints={})
+    cell.add("m0", "nfet", "a g n vss", {"w": 1.0, "l": layout.CHAIN_MIN_LENGTH})
+    cell.add("m1", "nfet", "n g b vss", {"w": 1.0, "l": layout.CHAIN_MIN_LENGTH})
+    assert [[device.name for device in chain] for chain in layout.chains(cell)] == [["m0", "m1"]]
+
+
+def test_a_probed_node_breaks_a_chain():
+    cell = netlist.Cell("probe", ("a", "b"), hints={"probes": ("n",)})
+    cell.add("r0", "res", "a n vss", {"w": 0.35, "l": 20.0})
+    cell.add("r1", "res", "n b vss", {"w": 0.35, "l": 20.0})
+    assert layout.chains(cell) == []
+
+
+def test_one_well_covers_a_run_of_abutted_pfets_of_unequal_height():
+    cell = netlist.Cell("probe", ("a",), hints={})
+    cell.add("p0", "pfet", "a g vdd vdd", {"w": 4.0, "l": 0.5})
+    cell.add("p1", "pfet", "a g vdd vdd", {"w": 0.42, "l": 0.5})
+    cell.add("p2", "pfet", "a g vdd vdd", {"w": 1.0, "l": 0.5})
+    prints = layout.footprints(cell, "down")
+    row, x = [], 0
+    for fp in prints:
+        x = x - fp.fixed[0] if not row else x + row[-1][0].fixed[2] - fp.fixed[0]
+        row.append((fp, (x, -fp.fixed[1])))
+    fills = layout.well_fills(row, 0)
+    assert len(fills) == 1
+    boxes = [layout.shift(fp.outline, *origin) for fp, origin in row]
+    assert fills[0] == (boxes[0][0], min(b[1] for b in boxes), boxes[-1][2], max(b[3] for b in boxes))
+
+    # a pfet a well gap away starts a run of its own
+    apart = [row[0], (row[1][0], (row[1][1][0] + layout.NWELL_GAP, row[1][1][1]))]
+    assert layout.well_fills(apart, 0) == []
 
 
 def test_generator_names_no_net_of_the_cell(cell):

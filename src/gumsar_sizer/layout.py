@@ -886,7 +886,11 @@ def floorplan(cell, width=None):
         for share in (True, False):
             candidate = plan(cell, trial, share)
             aspect = max(candidate.width, candidate.height) / min(candidate.width, candidate.height)
-            score = (aspect > MAX_ASPECT, round(candidate.area, 3), aspect)
+
+            # a quiet net on a trunk gains the trunk and its shields, tens of fF at this size,
+            # so a floorplan that keeps each quiet net within one stack is taken first
+            spread = sum(1 for net in hint(cell, "quiet") if net in candidate.trunks)
+            score = (aspect > MAX_ASPECT, spread, round(candidate.area, 3), aspect)
             if best is None or score < best[0]:
                 best = (score, candidate)
     return best[1]
