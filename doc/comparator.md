@@ -62,29 +62,37 @@ The layout generator (gumsar_sizer.layout) draws every device with the kit's own
 | Hint | Use |
 |---|---|
 | blocks | groups that share rows, from the bottom of the cell up: bias and start-up, the preamplifier, then the latch and the output latch |
+| widest | the widest transistor written in one piece (6 um); a wider one is written by the netlist generator as equal pieces in parallel (an1, as1 and ap1 as two each) |
 | substrate, well | the nets that tap the substrate (vss) and the n-wells (vdd) |
 | quiet | nets whose charge holds a sample (x, i2, i3) |
 | shield | the net of the tracks drawn beside every quiet track (vss) |
 | probes | internal nets that get a label for the benches |
 
-Each block has rows of its own. The nfets, resistors and MIM capacitors of a block are placed in lower rows and its pfets in upper rows facing them, both in the order of the device list, so that each stage sits with its coupling and grounded capacitors and matched devices are side by side. Each pfet is moved over the lower pins of its own nets, and it abuts its neighbour unless that would move it by more than half the n-well gap of 2 um. A block is mirrored where that brings its nets closer to the same nets in the blocks below. The width of the cell is the one of least area among widths 1 um apart.
+Devices of one group, kind and size that are joined in series through nets used by nothing else (no port, probe or quiet net) are drawn as one array of the kit generator. The start-up pullups sp0 to sp5 are one pfet with m = 6 in one guard ring, joined at alternate ends by metal1 jumpers, with their gates on a metal1 spine down the middle and the gate contacts cut short to keep clear of the jumpers. The bias resistor br0 to br7 is one res_high_po with nx = 8, joined the same way at the ends of its bars. Only the two free ends, the gate and the ring are routed. Transistor chains must be at least 2 um long, so that the spine keeps clear of the end pins. Each run of abutted pfets gets one n-well over the outline of the whole run, because wells of unequal height would otherwise leave notches under the 1.27 um n-well spacing.
 
-Every net has one metal3 track in each pair of rows that it reaches. The tracks run over both rows and the gap between them, and keep 1.25 um from every MIM bottom plate, so the rows need no routing channel. Metal2 stubs join the pins to the tracks. A net that reaches more than one pair of rows also has a metal2 trunk on the left or right side of the cell, whichever gives the shorter tracks. A track through the rows of a quiet net counts four times its length in that choice, so that long tracks stay out of the preamplifier. Each quiet track has a vss track on either side over its whole length, tied to the vss trunk, so that no other wire runs beside it.
+Each block has rows of its own. The nfets, resistors and MIM capacitors of a block are placed in lower rows and its pfets in upper rows facing them, both in the order of the device list, so that each stage sits with its coupling and grounded capacitors and matched devices are side by side. Each pfet is moved over the lower pins of its own nets, and it abuts its neighbour unless that would move it by more than half the n-well gap of 2 um. A block is mirrored where that brings its nets closer to the same nets in the blocks below. The width of the cell is the one of least area among widths 1 um apart, taken first among the widths at which no quiet net needs a trunk.
 
-The table gives the sum of the extracted capacitances of each net, and the coupling between the nets named, from `signoff extract signoff/sar_adc.toml comparator` after `make all`. The earlier floorplan, with rows by device kind, routing channels and trunks on the left only, is the one of commit e83aa25.
+Every net has one metal3 track in each pair of rows that it reaches. The tracks run over both rows and the gap between them, and keep 1.25 um from every MIM bottom plate, so the rows need no routing channel. Metal2 stubs join the pins to the tracks. A net that reaches more than one pair of rows also has a metal2 trunk on the left or right side of the cell, whichever gives the shorter tracks. A track through the rows of a quiet net counts four times its length in that choice, so that long tracks stay out of the preamplifier. Each quiet track has a vss track on either side over its whole length, tied to the vss trunk, so that no other wire runs beside it. A quiet net that still needs a trunk gets it outside the vss trunk, on the same side.
 
-| Net | Rows by kind (e83aa25) | Blocks (this layout) |
-|---|---|---|
-| cell area | 46.7 um x 169.8 um, 7926 um2 | 56.5 um x 59.9 um, 3386 um2 |
-| o1 | 24.2 fF | 9.9 fF |
-| o2 | 24.2 fF | 7.2 fF |
-| o3 | 31.4 fF | 11.7 fF |
-| x | 17.2 fF | 3.6 fF |
-| i2 | 15.5 fF | 8.3 fF |
-| i3 | 9.2 fF | 8.3 fF |
-| out and outb to i2 | 0.26 fF | none |
-| out and outb to i3 | 0.006 fF | none |
-| az3 to i3 | 0.49 fF | 0.12 fF |
+The table gives the sum of the extracted capacitances of each net, and the coupling between the nets named, from `signoff extract signoff/sar_adc.toml comparator` after `make all`, and the area from `signoff run signoff/sar_adc.toml --only drc,lvs,pex`. The floorplan with rows by device kind is the one of commit e83aa25, and the first floorplan by blocks that of commit d23fea7. Both drew the comparator before the stacked diode, the transmission gate and the latch driver were added. The last column is the present comparator at commit d6005bf, where DRC, LVS and extraction pass.
+
+| Net | Rows by kind (e83aa25) | Blocks (d23fea7) | Present cell (d6005bf) |
+|---|---|---|---|
+| cell area | 46.7 um x 169.8 um, 7926 um2 | 56.5 um x 59.9 um, 3386 um2 | 40.4 um x 113.1 um, 4571 um2 |
+| o1 | 24.2 fF | 9.9 fF | 15.8 fF |
+| o2 | 24.2 fF | 7.2 fF | 14.0 fF |
+| o3 | 31.4 fF | 11.7 fF | 12.3 fF |
+| x | 17.2 fF | 3.6 fF | 8.5 fF |
+| i2 | 15.5 fF | 8.3 fF | 9.6 fF |
+| i3 | 9.2 fF | 8.3 fF | 8.0 fF |
+| out and outb to i2 | 0.26 fF | none | none |
+| out and outb to i3 | 0.006 fF | none | none |
+| pre_n to x | | | 0.57 fF |
+| az1 to x | | | 0.06 fF |
+| az2 to i2 | | | 0.51 fF |
+| az3 to i3 | 0.49 fF | 0.12 fF | 0.12 fF |
+
+No other digital net (lat, r, rb, on, op) couples into x, i2 or i3 in the present cell. The first stage is now three times as wide and samples x through a transmission gate, so more pins and wiring meet on o1 and x than before. The cell misses the area goal of 4000 um2. The four 8 um decoupling capacitors set the height of the rows that hold them, and the blocks leave part rows of their own, so the floorplan fills about half of its box.
 
 Most of the capacitance of i2 and i3 is to vss, through the shields and the grounded capacitors' own plates, and most of that of o1 and o2 is to vss and vdd. The injection of az3 through its gate wiring is still stored by no later stage.
 
