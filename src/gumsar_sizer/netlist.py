@@ -128,6 +128,8 @@ def comparator(sizes):
     for k in range(int(bias.get("ground", {}).get("count", 0))):
         side = float(bias["ground"]["side_um"])
         cell.add(f"bg{k}", "mim", "nb vss", {"w": side, "l": side}, "bias")
+    cell.add("ba", "nfet", "pa nb vss vss", bias["nmos"], "bias")
+    cell.add("bb", "pfet", "pa pa vdd vdd", bias["pmos"], "bias")
     cell.add("bq", "nfet", "pc nb vss vss", bias["nmos"], "bias")
     cell.add("bd", "pfet", "pc pc vdd vdd", bias["pmos"], "bias")
     side = float(bias["decoupling"]["side_um"])
@@ -155,7 +157,7 @@ def comparator(sizes):
         cell.add(f"an{k}", "nfet", (out, into, source, "vss"), stage["nmos"], "preamplifier")
         if "shift" in stage:
             cell.add(f"as{k}", "nfet", (source, source, "vss", "vss"), stage["shift"], "preamplifier")
-        cell.add(f"ap{k}", "pfet", (out, "pb" if k == 1 else "pc", "vdd", "vdd"), stage["load"], "preamplifier")
+        cell.add(f"ap{k}", "pfet", (out, "pa" if k == 1 else "pc", "vdd", "vdd"), stage["load"], "preamplifier")
         cell.add(f"az{k}", "nfet", (into, f"az{k}", out, "vss"), stage["switch"], "preamplifier")
         if "pswitch" in stage:
             cell.add(f"azp{k}", "pfet", (into, f"az{k}b", out, "vdd"), stage["pswitch"], "preamplifier")
