@@ -21,7 +21,7 @@ First review
      - With the DAC at mid-scale the ideal flip lies at VREF C16/C1, so the offset figure also contains the mismatch of the 16Cu group against the 32Cu input capacitor. A comparator without offset already reads about 0.34 LSB worst of 20 samples with 1 um units, and about 0.18 LSB with 2 um units.
      - offset row fails
      - The locked definition is kept. The budget gives 0.1 LSB to the array term and 0.1 LSB to the comparator, which puts the unit near 3 um, and the testbench also prints the comparator-only residual (Budgets).
-     - Offset testbench at 20 samples, rows offset and comp_residual. The sizer unit test of the C16/C1 term is not built yet (step 2).
+     - Offset testbench at 20 samples, rows offset, offset_corners, comparator_residual and comparator_residual_corners. The sizer unit test of the C16/C1 term is not built yet (step 2).
    * - R2
      - Magic's generator for cap_mim_m3_1 raises any side below 2.00 um to 2.00 um and only prints a message. A sizer that searches down to the 1 um rule minimum would netlist one size and draw another, and at 1 um the worst DNL of 20 samples is about 0.40 LSB.
      - LVS fails, DNL budget exceeded
@@ -31,12 +31,12 @@ First review
      - Opening a minimum auto-zero switch on 200 fF moves X by about 2.6 mV (0.53 LSB). The first stage needs about 170 ns to pass that step to its output, so a release only a few gate delays later leaves stage 2 holding under 1 % of it, and 0.6 VREF converts to 154.
      - offset and code_0p6 rows fail
      - The first stage is released first, each later release follows after at least five open-loop time constants of the stage before it at the slowest corner, and the input switch opens last. A sample cycle is added where the spacing needs it, and d7 moves only after the last release (Timing).
-     - Release testbench with rows release (residual at the design's release spacing, with figures printed from a sweep of the spacing down to 1 ns; after extraction it misses at ss_hot, so it is printed as a stretch row and listed as a miss) and release_spacing (each spacing at least five open-loop time constants of the stage released before it, measured after its release), and the offset row. code_0p6 with phases from sar_logic is not built yet (steps 5 and 6).
+     - Release testbench with rows comparator_release (residual at the design's release spacing) and comparator_spacing (each spacing at least five open-loop time constants of the stage released before it, measured after its release), and the offset row. code_0p6 with phases from sar_logic is not built yet (steps 5 and 6).
    * - R4
      - An earlier plan returned each stage output to its auto-zero level in every bit cycle. Done through the auto-zero switch, this re-centres X after each trial, so every later bit is cleared and 0.6 VREF reads 128.
      - converter does not work
      - No auto-zero switch closes between the release and the next sample. Overdrive recovery may only use a clamp that stores no charge, and the latch is reset in every cycle (Cells).
-     - Hold testbench and row charge_hold (X returns to within 1/16 LSB after eight bit cycles). The comparator has no switch that closes on X between the release and the next sample. The convert testbench at 0.6 VREF is not built yet (step 6).
+     - Hold testbench and row comparator_hold (X returns to within 1/16 LSB after eight bit cycles). The comparator has no switch that closes on X between the release and the next sample. The convert testbench at 0.6 VREF is not built yet (step 6).
    * - R5
      - The d0 decision, the load of the output register and the start of sampling fall on one edge at the end of cycle 9. An output register loaded from the SAR register takes the trial value of d0, so every even code reads one high and code 0 reads 1, while the odd code_0p6 still passes.
      - half of the codes wrong
@@ -46,7 +46,7 @@ First review
      - 1.8 V lies at 153.6 LSB, so code_0p6 has 0.4 LSB of room on one side and 0.6 LSB on the other. A comparator resolving 1/4 LSB leaves only 0.15 LSB for reading high, less than the offset and coupling budgets allowed, and gain error had no budget although 0.22 fF from the wiring of C1 into X moves T(154) by 0.4 LSB.
      - code_0p6 fails at one corner
      - The comparator resolves 1/16 LSB. The absolute error at T(153) and T(154) is held to -0.4 to +0.3 LSB, of which 0.1 LSB is gain error (Budgets).
-     - Overdrive testbench and row overdrive, which hold the shift of the comparator's fine decision after a 64 LSB overdrive to 1/16 LSB. The margins of the convert testbench are not built yet (step 6).
+     - Overdrive testbench and row comparator_overdrive, which hold the shift of the comparator's fine decision after a 64 LSB overdrive to 1/16 LSB. The margins of the convert testbench are not built yet (step 6).
    * - R7
      - Dividing the residue at X by the drawn capacitor ratio reads about 15 % low, because the parasitic capacitance at X shrinks the residue. A true DNL of 0.57 LSB then reads 0.48 LSB and passes.
      - failing layout can pass
@@ -61,7 +61,7 @@ First review
      - Without the first-stage auto-zero switch X is no longer sampled. A floating X that sits inside the first stage's linear range can still convert near mid-scale, so a narrow bisection may miss the fault, and a bisection that never flips leaves the figure undefined, which voids the run and counts as no catch.
      - faults check fails
      - The bisection starts from the whole input range, and a run without a flip reports the distance to the nearer end of the range. This fault is caught through the lost sampling, and a further fault, in which the first-stage feedback is replaced by a reset of X to a fixed bias, tests the offset storage itself (Specification, Figures and how they are measured).
-     - The offset testbench bisects from the whole input range and prints the distance to the nearer end where no flip is found. Faults no_autozero and no_offset_storage, each of which must fail spec:offset.
+     - The offset testbench bisects from the whole input range and prints the distance to the nearer end where no flip is found. Faults no_autozero and no_offset_storage, each of which must fail spec:offset_corners.
    * - R10
      - The weight-swap fault was due with the array (step 3) but the dnl row only with the transition testbench (step 4). A fault must turn a passing item into a failing one and the locked pending list has no row for faults, so that landing would fail sign-off. The offset row likewise needs an array from its first landing.
      - CI fails at a landing
@@ -76,7 +76,7 @@ First review
      - The monitor's current row allows 10 uA, but the comparator that it reuses had a budget of 20 uA.
      - stretch row fails
      - The comparator budget is 8 uA (Budgets).
-     - Current testbench, row comparator_current, at most 8 uA. It is met at tt and ss_hot but not at ff_cold after extraction, so the row is printed as a stretch row and listed on the pending list as a miss.
+     - Current testbench, row comparator_current, at most 8 uA at every corner, with the rows comparator_current_tt_3v6 and comparator_current_ff_hot at the supply and temperature ends.
 
 Second review
 -------------

@@ -161,6 +161,12 @@ def comparator(sizes):
         cell.add(f"az{k}", "nfet", (into, f"az{k}", out, "vss"), stage["switch"], "preamplifier")
         if "pswitch" in stage:
             cell.add(f"azp{k}", "pfet", (into, f"az{k}b", out, "vdd"), stage["pswitch"], "preamplifier")
+
+        # a dummy of half the switch's channel, shorted on the input, takes back the charge that the switch
+        # leaves there when it opens, for the last stage, whose error no later stage stores
+        if "dummy" in stage:
+            cell.add(f"azd{k}", "nfet", (into, f"az{k}b", into, "vss"), stage["dummy"], "preamplifier")
+        if "pswitch" in stage or "dummy" in stage:
             cell.add(f"azi{k}", "nfet", (f"az{k}b", f"az{k}", "vss", "vss"), logic["nmos"], "preamplifier")
             cell.add(f"azj{k}", "pfet", (f"az{k}b", f"az{k}", "vdd", "vdd"), logic["pmos"], "preamplifier")
         if k == 1 and "clamp" in size:
