@@ -122,18 +122,18 @@ def comparator(sizes):
         cell.add(f"bn{k + 1}", "nfet", "pb nb rs vss", bias["nmos"], "bias")
     cell.add("bp0", "pfet", "pb pb vdd vdd", bias["pmos"], "bias")
     cell.add("bp1", "pfet", "nb pb vdd vdd", bias["pmos"], "bias")
-    for k in range(int(bias["decoupling"]["count"])):
+    for k in range(int(bias.get("decoupling", {}).get("count", 0))):
         side = float(bias["decoupling"]["side_um"])
         cell.add(f"bc{k}", "mim", "pb vdd", {"w": side, "l": side}, "bias")
     for k in range(int(bias.get("ground", {}).get("count", 0))):
         side = float(bias["ground"]["side_um"])
         cell.add(f"bg{k}", "mim", "nb vss", {"w": side, "l": side}, "bias")
-    cell.add("ba", "nfet", "pa nb vss vss", bias["nmos"], "bias")
-    cell.add("bb", "pfet", "pa pa vdd vdd", bias["pmos"], "bias")
-    cell.add("bq", "nfet", "pc nb vss vss", bias["nmos"], "bias")
-    cell.add("bd", "pfet", "pc pc vdd vdd", bias["pmos"], "bias")
-    side = float(bias["decoupling"]["side_um"])
-    cell.add("bcc", "mim", "pc vdd", {"w": side, "l": side}, "bias")
+
+    # each stage has a load line of its own, so that the swing of one stage after an overdrive
+    # reaches no other stage and the line recovers within tens of nanoseconds
+    for k, stage in enumerate(size["stages"], start=1):
+        cell.add(f"bl{k}", "nfet", (f"pa{k}", "nb", "vss", "vss"), bias["nmos"], "bias")
+        cell.add(f"bd{k}", "pfet", (f"pa{k}", f"pa{k}", "vdd", "vdd"), stage["line"], "bias")
     segments = int(bias["resistor"]["segments"])
     taps = ["rs"] + [f"rs{k + 1}" for k in range(segments - 1)] + ["vss"]
     for k in range(segments):
@@ -157,13 +157,13 @@ def comparator(sizes):
         cell.add(f"an{k}", "nfet", (out, into, source, "vss"), stage["nmos"], "preamplifier")
         if "shift" in stage:
             cell.add(f"as{k}", "nfet", (source, source, "vss", "vss"), stage["shift"], "preamplifier")
-        cell.add(f"ap{k}", "pfet", (out, "pa" if k == 1 else "pc", "vdd", "vdd"), stage["load"], "preamplifier")
+        cell.add(f"ap{k}", "pfet", (out, f"pa{k}", "vdd", "vdd"), stage["load"], "preamplifier")
         cell.add(f"az{k}", "nfet", (into, f"az{k}", out, "vss"), stage["switch"], "preamplifier")
         if "pswitch" in stage:
             cell.add(f"azp{k}", "pfet", (into, f"az{k}b", out, "vdd"), stage["pswitch"], "preamplifier")
 
-        # a dummy of half the switch's channel, shorted on the input, takes back the charge that the switch
-        # leaves there when it opens, for the last stage, whose error no later stage stores
+        # a dummy of half the switch's channel, shorted on the input, takes back the charge
+        # that the switch leaves there when it opens
         if "dummy" in stage:
             cell.add(f"azd{k}", "nfet", (into, f"az{k}b", into, "vss"), stage["dummy"], "preamplifier")
         if "pswitch" in stage or "dummy" in stage:
@@ -187,12 +187,12 @@ def comparator(sizes):
 
     # replica of the last stage for the latch driver
     cell.add("rn", "nfet", "vr vr vss vss", size["replica"]["nmos"], "latch")
-    cell.add("rp", "pfet", "vr pc vdd vdd", size["replica"]["load"], "latch")
+    cell.add("rp", "pfet", ("vr", f"pa{len(stages)}", "vdd", "vdd"), size["replica"]["load"], "latch")
 
     # latch driver: mirror-load pair, then a common-source pfet with a current sink and an inverter, so that
     # both latch inputs reach the rails; the pfet is wider than the mirror so that r rests high at balance
     driver = size["driver"]
-    cell.add("dbp", "pfet", "nd pc vdd vdd", driver["bias"]["pmos"], "latch")
+    cell.add("dbp", "pfet", "nd pb vdd vdd", driver["bias"]["pmos"], "latch")
     cell.add("dbn", "nfet", "nd nd vss vss", driver["bias"]["nmos"], "latch")
     side = float(driver["bias"]["decoupling_um"])
     cell.add("dbc", "mim", "nd vss", {"w": side, "l": side}, "latch")

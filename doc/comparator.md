@@ -2,11 +2,11 @@
 
 The comparator decides the sign of X, the common top plate of the capacitor array, against the level that X held when it was released from auto-zero. It follows the sampling comparator of part a of "CMOS Successive-Approximation A/D Converter": during sampling the first amplifier stage is closed in unity feedback through X, so that X stores the stage's own trip point, and after the release every later change of X is amplified open loop.
 
-The preamplifier has three common-source stages, each an nfet_g5v0d10v5 input with a pfet_g5v0d10v5 current-source load. Stage 1 takes X at its gate and has a diode-connected nfet of the same size in its source (s1), so that its trip point, which is the level that X stores, lies two gate-source voltages above vss (1.2 V to 1.9 V over the corners) instead of one. The first trial moves X by up to 0.65 V either way, so X then stays clear of both rails at every corner and crossing, where a plain nfet input left it at 0.53 V at sf and 125 C. The auto-zero switch of stage 1 is a transmission gate (az1 with its own inverter for az1b), because the nfet alone would not pass a level this high at 3.0 V. Stages 2 and 3 are coupled by MIM capacitors (cc1, cc2), and each has a grounded MIM capacitor (cg1, cg2) on its input, so that a full swing of the stage before moves the input by only half of it and never forward-biases the switch junction there. Each of stages 2 and 3 has an nfet auto-zero switch from output to input (az2, az3). These switches are 1 um long, because after a trial far from balance the stage output rests at a rail with the switch's gate at vss, and a 0.5 um switch then leaked enough charge off i2 at ff, 3.0 V and 125 C to move the next decision by 0.2 LSB. The stages are released in order, first stage first, so that each later stage stores the charge-injection error of the one before it. Stage 1 runs at four times the bias current (1.3 uA), so that it settles in time with the 1.27 pF at X and the wiring of o1, and stages 2 and 3 at twice the bias current.
+The preamplifier has three common-source stages, each an nfet_g5v0d10v5 input with a pfet_g5v0d10v5 current-source load. Stage 1 takes X at its gate and has a diode-connected nfet of the same size in its source (s1), so that its trip point, which is the level that X stores, lies two gate-source voltages above vss (1.2 V to 1.9 V over the corners) instead of one. The first trial moves X by up to 0.65 V either way, so X then stays clear of both rails at every corner and crossing, where a plain nfet input left it at 0.53 V at sf and 125 C. The auto-zero switch of stage 1 is a transmission gate (az1 with its own inverter for az1b), because the nfet alone would not pass a level this high at 3.0 V. Stages 2 and 3 are coupled by MIM capacitors (cc1, cc2), and each has a grounded MIM capacitor (cg1, cg2) on its input, so that a full swing of the stage before moves the input by only half of it and never forward-biases the switch junction there. Each of stages 2 and 3 has an nfet auto-zero switch from output to input (az2, az3). These switches are 1 um long, because after a trial far from balance the stage output rests at a rail with the switch's gate at vss, and a 0.5 um switch then leaked enough charge off i2 at ff, 3.0 V and 125 C to move the next decision by 0.2 LSB. Each has a dummy nfet of half its channel (0.42 um by 0.5 um) with drain and source on the stage input, driven by the inverse of its phase, which takes back most of the charge that the switch leaves on the input when it opens. Without the dummies the injection of az2 moved o2 by 1.1 V at its release, and the part of that step still settling at the next release, which varies with mismatch, gave a comparator-only residual of 0.125 LSB in the worst of 20 samples at tt. The stages are released in order, first stage first, so that each later stage stores the charge-injection error of the one before it. 
 
 The last stage output o3 is compared with vr, the output of a diode-connected replica of a later stage. A differential pair with a mirror load (dn0, dn1, dp0, dp1) turns o3 - vr into a single-ended swing at m, which drives a common-source pfet (ds) against a current sink (dk). The pfet is wider than the mirror, so that r rests high at balance and swings from rail to rail, and an inverter makes rb from r. Both latch inputs therefore reach the rails at every corner and supply, where the earlier driver stopped r at the tail node of its pair (1.50 V at tt and 3.6 V, so that the latch saw no difference). A strongarm latch resolves r and rb while lat is high, and a set-reset latch of two NAND gates holds the decision while the strongarm latch is reset. The port clr is kept in the port list and drives nothing. No clamp is needed, because the overdrive row is met without one, and a clamp of a single-ended stage to a reference level would store the charge that the architecture forbids.
 
-All bias comes from vdd. A beta-multiplier of nfets with a 4:1 ratio and a res_high_po resistor of eight segments sets about 0.32 uA in its gate lines nb and pb. Two further pfet gate lines are made from nb, each by an nfet mirror into a diode-connected pfet. The line pa feeds only the load of stage 1, and the line pc feeds stages 2 and 3, the replica and the bias of the latch driver. The load of stage 1 was first on pb, where the swing of o1 to vdd in a trial 64 LSB from balance moved pb by 0.9 mV through the load's gate-drain and channel charge. The beta-multiplier loop took longer than a bit cycle to recover, so o1 stood 32 mV off in the next trial and the fine decision moved by 0.28 LSB at tt. On its own line, with no decoupling capacitor, the disturbance settles within tens of nanoseconds. The line pc is decoupled to vdd by a MIM capacitor, because stages 2 and 3 share it and the swing of o3 would otherwise reach o2 through it and make the two stages ring. The driver has its own nfet bias line nd for its tail and sink, decoupled to vss. A start-up branch (a stack of six long pfets, a sense nfet and a kick nfet) pulls pb down while the bias is off and is shut off by the bias once it runs.
+All bias comes from vdd. A beta-multiplier of nfets with a 4:1 ratio and a res_high_po resistor of eight segments sets about 0.32 uA in its gate lines nb and pb. Each preamplifier stage has a load line of its own (pa1, pa2, pa3), made by an nfet mirror of nb into a diode-connected pfet, and the replica shares the line of stage 3, which it copies. Stage 1 runs at six times the bias current (1.9 uA) and stages 2 and 3 at twice it. The lines carry no decoupling capacitor. In the first version the load of stage 1 hung on pb and the loads of stages 2 and 3 on one decoupled line. After a trial far from balance the swing of each stage output reached its line through the load's gate-drain and channel charge, and the decoupled lines took longer than a bit cycle to recover, so the fine decision of the next trial moved by 0.28 LSB at tt on the schematic and by up to 0.60 LSB after extraction. A line of its own with only the gates of two transistors on it settles within tens of nanoseconds, and no swing of one stage reaches another. The driver takes its pfet bias from pb and has its own nfet bias line nd for its tail and sink, decoupled to vss.
 
 Before stage 1 is closed, a pfet precharges X to vdd. Stage 1 then pulls X down to its trip point through its own input transistor, which is fast from above, while from below the load current would need microseconds to lift the 1.27 pF at X.
 
