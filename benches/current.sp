@@ -27,7 +27,7 @@ xarray x c1 d7 0 0 0 0 0 0 input_array
 xdut vdd 0 x pre_n az1 az2 az3 clr lat out comparator
 
 .control
-tran 2n 20u 0 0.2n
+tran 2n 20u 0 2n
 meas tran supply avg i(vsup) from=10u to=20u
 let supply_ua = -supply * 1e6
 print supply_ua

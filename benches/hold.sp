@@ -28,7 +28,7 @@ xarray x c1 d7 d6 d5 d4 d3 lsb 0 input_array
 xdut vdd 0 x pre_n az1 az2 az3 clr lat out comparator
 
 .control
-tran 1n 9000n 0 0.2n
+tran 1n 9000n 0 2n
 meas tran xrel find v(x) at=1590n
 meas tran xback find v(x) at=8400n
 meas tran xstep find v(x) at=8900n

@@ -30,7 +30,7 @@ foreach previous 0 1
   while k < 11
     let mid = (lo + hi) / 2
     alter vin dc = $&mid
-    tran 1n 2400n 0 0.2n
+    tran 1n 2400n 0 2n
     meas tran xrel find v(x) at=1590n
     meas tran xtrial find v(x) at=2290n
     meas tran decision find v(out) at=2390n

@@ -25,11 +25,13 @@ foreach keep 2 1 0
     set series = mid
     set xat = 2290n
     set decideat = 2390n
+    set stopat = 2400n
   else
     alter vkeep dc = $keep
     let lo = (62 + 128 * $keep) * lsb
     set xat = 3090n
     set decideat = 3190n
+    set stopat = 3200n
     if $keep > 0
       set series = high
     else
@@ -42,7 +44,7 @@ foreach keep 2 1 0
   while k < 9
     let mid = (lo + hi) / 2
     alter vin dc = $&mid
-    tran 1n 3200n 0 0.2n
+    tran 1n $stopat 0 2n
     meas tran xrel find v(x) at=1590n
     meas tran xtrial find v(x) at=$xat
     meas tran decision find v(out) at=$decideat

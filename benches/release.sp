@@ -31,7 +31,7 @@ foreach spacing 0 100 50 20 10 5 2 1
   while k < 11
     let mid = (lo + hi) / 2
     alter vin dc = $&mid
-    tran 1n 2400n 0 0.2n
+    tran 1n 2400n 0 2n
     meas tran xrel find v(x) at=1590n
     meas tran xtrial find v(x) at=2290n
     meas tran decision find v(out) at=2390n
@@ -51,7 +51,7 @@ alterparam gap1 = 600n
 alterparam gap2 = 450n
 reset
 alter vin dc = 1.5
-tran 1n 1600n 0 0.2n
+tran 1n 1250n 0 2n
 meas tran stage1_a find v(xdut.o1) at=520n
 meas tran stage1_b find v(xdut.o1) at=580n
 meas tran stage1_c find v(xdut.o1) at=640n
