@@ -51,7 +51,7 @@ alterparam gap1 = 600n
 alterparam gap2 = 450n
 reset
 alter vin dc = 1.5
-tran 1n 1250n 0 2n
+tran 1n 1250n 0 0.2n
 meas tran stage1_a find v(xdut.o1) at=520n
 meas tran stage1_b find v(xdut.o1) at=580n
 meas tran stage1_c find v(xdut.o1) at=640n
