@@ -14,8 +14,10 @@ xarray x c1 d7 0 0 0 0 0 0 input_array
 xdut vdd 0 x pre_n az1 az2 az3 clr lat out comparator
 
 .control
-let lo = 0
-let hi = @vvref[dc]
+let lsb = @vvref[dc] / 256
+let lo = @vvref[dc] / 2 - 32 * lsb
+let hi = @vvref[dc] / 2 + 32 * lsb
+echo bounds mid $&lo $&hi
 let k = 0
 let level = 0
 
