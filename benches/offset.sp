@@ -14,15 +14,13 @@ xarray x c1 d7 0 0 0 0 0 0 input_array
 xdut vdd 0 x pre_n az1 az2 az3 clr lat out comparator
 
 .control
-let lsb = @vvref[dc] / 256
-let lo = @vvref[dc] / 2 - 32 * lsb
-let hi = @vvref[dc] / 2 + 32 * lsb
-echo bounds mid $&lo $&hi
+let lo = 0
+let hi = @vvref[dc]
 let k = 0
 let level = 0
 
 * each step starts from the decision opposite to that of the step before
-while k < 14
+while k < 16
   let mid = (lo + hi) / 2
   alter vin dc = $&mid
   alter vprevious dc = $&level

@@ -49,27 +49,10 @@ def test_comparator_residual_apart_from_the_array(tmp_path):
     assert figures["comp_residual_lsb"] == pytest.approx(0.1, abs=0.01)
 
 
-@pytest.mark.parametrize("offset_lsb", [0.2, -31.9, 31.9])
-def test_offset_within_the_bench_bounds(tmp_path, offset_lsb):
-    log = bisection_log(1.5 + offset_lsb * LSB, low=1.5 - 32 * LSB, high=1.5 + 32 * LSB, bounds=True)
-    figures = measure.offset(write(tmp_path, log))
-    assert figures["flip_found"] == 1
-    assert figures["residual_lsb"] == pytest.approx(abs(offset_lsb), abs=1 / 256)
-
-
-@pytest.mark.parametrize("offset_lsb", [32.1, -32.1, 100.0])
-def test_offset_beyond_the_bench_bounds_reads_the_bound(tmp_path, offset_lsb):
-    log = bisection_log(1.5 + offset_lsb * LSB, low=1.5 - 32 * LSB, high=1.5 + 32 * LSB, bounds=True)
-    figures = measure.offset(write(tmp_path, log))
-    assert figures["flip_found"] == 0
-    assert figures["residual_lsb"] == pytest.approx(32)
-
-
-def test_offset_bounds_that_do_not_match_the_trials_fail(tmp_path):
-    log = bisection_log(1.5 + 0.2 * LSB, low=1.5 - 32 * LSB, high=1.5 + 32 * LSB, bounds=True)
-    log[0] = f"bounds mid {1.5 - 16 * LSB} {1.5 + 16 * LSB}"
-    with pytest.raises(measure.MeasureError, match="does not follow the bisection"):
-        measure.offset(write(tmp_path, log))
+@pytest.mark.parametrize("offset_lsb", [0.2, -0.3, 0.5 + 1 / 512])
+def test_offset_of_sixteen_steps_lies_within_half_a_step(tmp_path, offset_lsb):
+    figures = measure.offset(write(tmp_path, bisection_log(1.5 + offset_lsb * LSB, steps=16)))
+    assert figures["residual_lsb"] == pytest.approx(abs(offset_lsb), abs=1 / 512 + 1e-9)
 
 
 @pytest.mark.parametrize("threshold, end", [(-1.0, 0.0), (4.0, VREF)])
