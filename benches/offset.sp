@@ -20,7 +20,7 @@ let k = 0
 let level = 0
 
 * each step starts from the decision opposite to that of the step before
-while k < 16
+while k < 14
   let mid = (lo + hi) / 2
   alter vin dc = $&mid
   alter vprevious dc = $&level

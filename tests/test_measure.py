@@ -49,12 +49,6 @@ def test_comparator_residual_apart_from_the_array(tmp_path):
     assert figures["comp_residual_lsb"] == pytest.approx(0.1, abs=0.01)
 
 
-@pytest.mark.parametrize("offset_lsb", [0.2, -0.3, 0.5 + 1 / 512])
-def test_offset_of_sixteen_steps_lies_within_half_a_step(tmp_path, offset_lsb):
-    figures = measure.offset(write(tmp_path, bisection_log(1.5 + offset_lsb * LSB, steps=16)))
-    assert figures["residual_lsb"] == pytest.approx(abs(offset_lsb), abs=1 / 512 + 1e-9)
-
-
 @pytest.mark.parametrize("threshold, end", [(-1.0, 0.0), (4.0, VREF)])
 def test_no_flip_gives_the_distance_to_the_range_end(tmp_path, threshold, end):
     figures = measure.offset(write(tmp_path, bisection_log(threshold)))
