@@ -20,9 +20,6 @@ foreach spacing 0 100 50 20 10 5 2 1
     alterparam gap1 = {$spacing}n
     alterparam gap2 = {$spacing}n
     reset
-    * a stage released while the one before it still settles needs the tighter tolerance, without which the
-    * flip moves by up to 0.015 LSB at the 2 ns step on the extracted cell
-    option reltol=1e-4
     set series = s$spacing
   else
     set series = design
