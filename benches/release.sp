@@ -10,7 +10,11 @@ vin vin 0 1.5
 * mid-scale trial
 bc1 c1 0 v=v(vin)*(1-v(conv))
 bd7 d7 0 v=v(vref)*v(conv)
-xarray x c1 d7 0 0 0 0 0 0 input_array
+xarray x c1 d7 0 0 0 0 plate 0 input_array
+
+* small steps of x through the lsb plate, 20 ns after the release of stages 1 and 2, for their time constants
+vprobe probe 0 0
+bplate plate 0 v=v(probe)*60m*(min(max((time-520n)/2n,0),1)-min(max((time-1120n)/2n,0),1))
 xdut vdd 0 x pre_n az1 az2 az3 clr lat out comparator
 
 .control
@@ -51,12 +55,13 @@ alterparam gap1 = 600n
 alterparam gap2 = 450n
 reset
 alter vin dc = 1.5
-tran 1n 1250n 0 0.2n
-meas tran stage1_a find v(xdut.o1) at=520n
-meas tran stage1_b find v(xdut.o1) at=580n
-meas tran stage1_c find v(xdut.o1) at=640n
-meas tran stage2_a find v(xdut.o2) at=1120n
-meas tran stage2_b find v(xdut.o2) at=1180n
-meas tran stage2_c find v(xdut.o2) at=1240n
+alter vprobe dc = 1
+tran 1n 1310n 0 0.2n
+meas tran stage1_a find v(xdut.o1) at=580n
+meas tran stage1_b find v(xdut.o1) at=640n
+meas tran stage1_c find v(xdut.o1) at=700n
+meas tran stage2_a find v(xdut.o2) at=1180n
+meas tran stage2_b find v(xdut.o2) at=1240n
+meas tran stage2_c find v(xdut.o2) at=1300n
 .endc
 .end
