@@ -31,7 +31,7 @@ First review
      - Opening a minimum auto-zero switch on 200 fF moves X by about 2.6 mV (0.53 LSB). The first stage needs about 170 ns to pass that step to its output, so a release only a few gate delays later leaves stage 2 holding under 1 % of it, and 0.6 VREF converts to 154.
      - offset and code_0p6 rows fail
      - The first stage is released first, each later release follows after at least five open-loop time constants of the stage before it at the slowest corner, and the input switch opens last. A sample cycle is added where the spacing needs it, and d7 moves only after the last release (Timing).
-     - Release testbench with rows comparator_release (residual at the design's release spacing) and comparator_spacing (each spacing at least five open-loop time constants of the stage released before it, measured after its release), and the offset row. code_0p6 with phases from sar_logic is not built yet (steps 5 and 6).
+     - Release testbench with rows comparator_release (residual at the design's release spacing) and comparator_spacing (each spacing at least five open-loop time constants of the stage released before it, measured after its release), and the offset row. After extraction comparator_release is met at every corner (0.042 LSB or less), but the spacings hold only 3.1 to 4.5 time constants, so comparator_spacing and comparator_spacing_ss_cold are on the pending list with their figures. code_0p6 with phases from sar_logic is not built yet (steps 5 and 6).
    * - R4
      - An earlier plan returned each stage output to its auto-zero level in every bit cycle. Done through the auto-zero switch, this re-centres X after each trial, so every later bit is cleared and 0.6 VREF reads 128.
      - converter does not work
@@ -95,10 +95,40 @@ The second review worked four further cases, which were filed together as one is
      - Not built yet (dacsw and sar_logic, steps 3 and 5). The rule is carried on the pending list: the bottom plate of C1 is held from the first release to the last, the injection of that switch is budgeted, and a fast-moving input is converted at every corner.
    * - 2
      - No corner run tests a fine decision that comes straight after a large overdrive.
-     - The case held for the first schematic of the comparator, which had no clamp: a short simulation, not kept in the repository, gave the wrong d6 decision at tt for an input 1/16 LSB below T(192) after the d7 trial. A clamp of the stage outputs at the start of each bit cycle fixed it at tt and ss_hot on the schematic, and the decoupling of the load bias pb fixed the ringing that remained at ff_cold. After extraction the fine decision still shifts by more than 1/16 LSB, so the row overdrive is printed as a stretch row and listed on the pending list as a miss. The comparator part is now covered by the overdrive testbench and row overdrive (the shift of the fine decision after a 64 LSB overdrive at every corner). The converter part, T(64) and T(192) at every corner at 125 kS/s, is not built yet (step 6) and is on the pending list.
+     - The case held for the first schematic of the comparator: a short simulation, not kept in the repository, gave the wrong d6 decision at tt for an input 1/16 LSB below T(192) after the d7 trial. The comparator part is covered by the overdrive testbench and the rows comparator_overdrive, comparator_overdrive_tt_3v6, comparator_overdrive_ff_hot and comparator_overdrive_ss_cold (the shift of the fine decision after a 64 LSB overdrive). On the schematic a load line of its own for each stage and longer auto-zero switches for stages 2 and 3 bring the shift to 0.008 LSB at tt. After extraction it is 0.22 LSB at tt and 0.45 LSB at ss_hot with -40 C, so these rows are on the pending list with their figures. The converter part, T(64) and T(192) at every corner at 125 kS/s, is not built yet (step 6) and is on the pending list.
    * - 3
      - The offset row is never measured with the release timing of the converter itself.
      - Not built yet (step 6). On the pending list.
    * - 4
      - The duty cycle of the clock is not specified, although the latch instant may depend on it.
      - Not built yet (step 5). On the pending list.
+
+Findings of the first crossing runs
+-----------------------------------
+
+The findings are those of the section *Findings of the first crossing runs* of the document *Design review of the plan*. Each was met by a change to the comparator, and each is held by a row that runs in CI where a locked corner reaches the condition, and by the crossing runs outside CI where none does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 27 34
+
+   * - ID
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - At sf with 3.0 V and 125 C the output stays at 0, and at tt with 3.6 V no flip is found, because the pair that drives the latch stops at the tail node of the differential stage.
+     - The latch is driven by a mirror-load pair, a common-source pfet with a current sink and an inverter, so that r and rb swing from rail to rail.
+     - Rows comparator_offset_tt_3v6, comparator_residual_tt_3v6, comparator_overdrive_tt_3v6 and comparator_current_tt_3v6 (tt at 3.6 V). The crossing runs at sf with 3.0 V and 3.6 V and 125 C.
+   * - P2
+     - At ff with 3.0 V and 125 C the offset is 0.60 LSB, because the flip is set by how far rb has slewed at the latch instant.
+     - As P1.
+     - Rows comparator_offset_ff_hot, comparator_residual_ff_hot, comparator_release_ff_hot, comparator_overdrive_ff_hot and comparator_current_ff_hot (ff_cold at 3.0 V and 125 C).
+   * - P3
+     - The trip point of the first stage, which is the auto-zero level of X, is 0.53 V at sf and 125 C, and the first trial at full-scale input takes X to -0.18 V.
+     - Stage 1 has a diode-connected nfet in its source, so that its trip point lies two gate-source voltages above vss, and its auto-zero switch is a transmission gate.
+     - Row comparator_x_range at every corner, and the crossing runs.
+   * - P4
+     - Toggling the comparator output moves the next flip by 0.10 LSB at tt, through the coupling of the output wiring into the input of stage 2, and the offset testbench cannot show it.
+     - The layout keeps the output wiring away from the stored nodes (x, i2 and i3 are shielded by vss tracks), and the offset testbench starts each bisection step from the opposite decision.
+     - Row comparator_memory (the shift of the flip between a previous decision of 0 and of 1), and the offset testbench.

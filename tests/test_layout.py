@@ -198,8 +198,14 @@ def test_tracks_keep_clear_of_the_capacitor_plates(floor):
                         and y - half < y1 and y0 < y + half), (placement.name, net)
 
 
+# the cell misses its area goal, so this case is listed on the pending list as miss:comparator_area
+@pytest.mark.xfail(strict=True, reason="miss:comparator_area, 4396 um2 against the goal of 4000 um2")
 def test_area_is_within_the_budget(floor):
-    assert floor.area <= 4600
+    assert floor.area <= 4000
+
+
+def test_area_does_not_grow(floor):
+    assert floor.area <= 4400
 
 
 def test_quiet_nets_ride_no_trunk(cell, floor):
