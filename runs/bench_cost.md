@@ -16,7 +16,7 @@ The bench files at commit b015f00 differ from those at 50ad00e as follows. No li
 | current | one run of 20 us, 0.2 ns | 2 ns |
 | xrange, startup | unchanged | unchanged |
 
-The time-constant run of the release bench keeps the 0.2 ns step, because o2 after the release of stage 2 moves by up to 12 mV at a 2 ns step (9 mV at tt, stage2_c) and by 3.4 mV even at 0.5 ns. The run costs about 2 s.
+The time-constant run of the release bench keeps the 0.2 ns step, because o2 after the release of stage 2 moves by up to 12 mV at a 2 ns step (9 mV at tt, stage2_c) and by 3.4 mV even at 0.5 ns. The run costs about 2 s. Since commit d6242dd the time constants come from small steps of x through the lsb plate after each release instead of from the settling after the release itself, still at 0.2 ns, so the time-constant figures of this report belong to the earlier method.
 
 ## Levers measured and not taken
 
