@@ -118,7 +118,7 @@ All figures are from the extracted comparator, from `signoff run signoff/sar_adc
 
 The auto-zero level of x is 1.56 V at tt, 1.40 V at ss_hot and 1.66 V at ff_cold (xrel of the hold bench). The residue of one LSB at x is 5.27 mV at tt in the hold bench, against 5.86 mV for the drawn ratio, so the parasitic capacitance at x is about 11 % of the array.
 
-The time constants behind comparator_spacing come from small steps of x through the lsb plate 20 ns after the release of each stage, sampled from 60 ns after the step. Stage 1 settles with 119 ns at tt, 122 ns at ss_hot, 99 ns at ff_cold and 168 ns at ss_hot with -40 C, and the step through stages 1 and 2 with 129 ns, 120 ns, 100 ns and 146 ns. The spacings of 600 ns and 450 ns therefore hold about 3.5 time constants, while the residual at the design's spacing stays at 0.042 LSB or less, because the dummy switches leave little injection to store. The shift after an overdrive is 0.008 LSB at tt on the schematic, from `signoff sim signoff/sar_adc.toml overdrive --corner tt --schematic --samples 0`, and 0.220 LSB after extraction. An ideal 1 nF from each load line to vdd, added to the extracted netlist in a run outside the project, brings it to 0.055 LSB at tt, so the swing after the overdrive reaches the next trial through the load lines. The path onto the lines was not found. A 5 um MIM capacitor on each line with the replica on pb (0.270 LSB at tt), a clamp of o1 to a replica of stage 1 while clr is high (0.319 LSB, on an earlier version of the lines) and loads of half the length (0.172 LSB, with comparator_release missed at 0.119 LSB) were tried and not kept. Both rows stand on the pending list with these figures.
+The time constants behind comparator_spacing come from small steps of x through the lsb plate 20 ns after the release of each stage, sampled from 60 ns after the step. Stage 1 settles with 119 ns at tt, 122 ns at ss_hot, 99 ns at ff_cold and 168 ns at ss_hot with -40 C, and the step through stages 1 and 2 with 129 ns, 120 ns, 100 ns and 146 ns. The spacings of 600 ns and 450 ns therefore hold about 3.5 time constants, while the residual at the design's spacing stays at 0.042 LSB or less, because the dummy switches leave little injection to store. The shift after an overdrive is 0.008 LSB at tt on the schematic, from `signoff sim signoff/sar_adc.toml overdrive --corner tt --schematic --samples 0`, and 0.220 LSB after extraction. An ideal 1 nF from each load line to vdd, added to the extracted netlist in a run outside the project, brings it to 0.055 LSB at tt, so the swing after the overdrive reaches the next trial through the load lines. The path onto the lines was not found. A 5 um MIM capacitor on each line with the replica on pb (0.270 LSB at tt), a clamp of o1 to a replica of stage 1 while clr is high (0.319 LSB, on an earlier version of the lines) and loads of half the length (0.172 LSB, with comparator_release missed at 0.119 LSB) were tried and not kept. Both rows stand on the pending list with these figures. The runs at the crossings of process, supply and temperature that the locked corners do not reach, made outside CI, are reported in "Crossing runs of the comparator".
 
 ## Planted faults
 
