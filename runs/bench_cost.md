@@ -41,8 +41,10 @@ The time-constant run of the release bench keeps the 0.2 ns step, because o2 aft
 | `signoff run signoff/sar_adc.toml -j 2 --only spec,faults --out /tmp/cost2/ci_after`, extracted cell, after | b015f00 | 395 s (spec 360 s, faults 34 s) |
 | `signoff sim signoff/sar_adc.toml offset --corner tt --samples 20 --seed 1 -j 1`, extracted, before | 745cb48 | 1623 s |
 | the same, after | a28e280 | 230 s |
+| `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone, whole run with the unit tests and the build, 8 cores, machine otherwise idle | 3996d48 | 220 s (spec 162 s, faults 16 s) |
+| the same under `taskset -c 0,1` on a second clean clone | 3996d48 | 479 s (spec 399 s, faults 36 s) |
 
-The machine was shared with other workers throughout (load 4 to 7 on 8 cores), so every time is an upper bound for an idle machine. The CI run before the change was not run; the estimate from the schematic stands in for it.
+The machine was shared with other workers during the runs before the two clean-clone runs (load 4 to 7 on 8 cores), so those times are upper bounds for an idle machine. The CI run before the change was not run; the estimate from the schematic stands in for it.
 
 ## Figures
 
