@@ -38,7 +38,7 @@ The time-constant run of the release bench keeps the 0.2 ns step, because o2 aft
 |---|---|---|
 | comparator share of the CI run, schematic of 50ad00e, before | 50ad00e | 36.4 min on two cores, estimated as half the sum of the one-core times of every CI run below (4372 s), with 46 s a mismatch sample and the two faults counted as six offset runs |
 | the same estimate after | ad77c36, 6c36557 | 4.3 min (517 s of one core), longest single run 41 s |
-| `signoff run signoff/sar_adc.toml -j 2 --only spec,faults --out /tmp/cost2/ci_after`, extracted cell, after | b015f00 | 395 s (spec 360 s, faults 34 s) |
+| `signoff run signoff/sar_adc.toml -j 2 --only spec,faults --out RUN`, extracted cell, after | b015f00 | 395 s (spec 360 s, faults 34 s) |
 | `signoff sim signoff/sar_adc.toml offset --corner tt --samples 20 --seed 1 -j 1`, extracted, before | 745cb48 | 1623 s |
 | the same, after | a28e280 | 230 s |
 | `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone, whole run with the unit tests and the build, 8 cores, machine otherwise idle | 3996d48 | 220 s (spec 162 s, faults 16 s) |
@@ -66,13 +66,13 @@ Every uA figure moved by less than 0.25 % and every V figure by less than 0.2 mV
 
 ## Commands
 
-Every run used `nice -n 5`, one thread per ngspice run and a run folder of its own, from a clean work tree of the named commit built with `make all PYTHON=/work/main/.venv/bin/python`.
+Every run used `nice -n 5`, one thread per ngspice run and a run folder of its own, from a clean work tree of the named commit built with `make all` and the project's venv.
 
 | Table | Before | After | Command for each bench and corner |
 |---|---|---|---|
-| schematic | 50ad00e | ad77c36 (release from 6c36557; the two differ only in release.sp, whose bench files equal those of b015f00) | `signoff sim signoff/sar_adc.toml BENCH --corner C --samples 0 --schematic --out /tmp/cost2/TAG/BENCH_C -j 1`, C in tt, ss_hot, ff_cold |
-| extracted | 745cb48 (circ of /work/main, layout of the repaired comparator) | 597d6b3 for every bench but offset (its other bench files equal those of b015f00), a28e280 for offset | the same without `--schematic`, C in tt and ss_hot |
-| mismatch | 745cb48 | a28e280 | `signoff sim signoff/sar_adc.toml offset --corner tt --samples 20 --seed 1 --out /tmp/cost2/TAG -j 1` (extracted) |
+| schematic | 50ad00e | ad77c36 (release from 6c36557; the two differ only in release.sp, whose bench files equal those of b015f00) | `signoff sim signoff/sar_adc.toml BENCH --corner C --samples 0 --schematic --out RUN/BENCH_C -j 1`, C in tt, ss_hot, ff_cold |
+| extracted | 745cb48 (layout of the repaired comparator) | 597d6b3 for every bench but offset (its other bench files equal those of b015f00), a28e280 for offset | the same without `--schematic`, C in tt and ss_hot |
+| mismatch | 745cb48 | a28e280 | `signoff sim signoff/sar_adc.toml offset --corner tt --samples 20 --seed 1 --out RUN -j 1` (extracted) |
 
 A run at one corner also runs the at-points of the rows at that corner, which gives the points named `tt_vdd_3.6` and so on. A point whose figures equal those of another point before and after (the same supply and temperature) is listed once. Wall times are those of each point, taken from the times at which its deck and log were written.
 
@@ -80,8 +80,8 @@ A run at one corner also runs the at-points of the rows at that corner, which gi
 
 - The extracted comparison at ff_cold. The worst corner was taken to be ss_hot, which carries most of the open rows.
 - The schematic comparison on the design of 745cb48, and the 20-sample run on the schematic after the change. The schematic 20-sample run before the change (50ad00e) took 558 s on two cores and is not compared.
-- The whole CI run before the change, and a CI run on an idle machine.
-- The layout test `test_area_is_within_the_budget` fails at 745cb48 of /work/main (4750 um2 against 4600 um2) and therefore in this clone. It does not concern the benches, so `make unit` does not pass here.
+- The whole CI run before the change.
+- `make unit` at 745cb48, where the layout test `test_area_is_within_the_budget` failed (4750 um2 against the bound of that commit). It does not concern the benches.
 
 ### Schematic (50ad00e against ad77c36 and 6c36557)
 
