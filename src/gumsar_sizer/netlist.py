@@ -122,15 +122,9 @@ def comparator(sizes):
         cell.add(f"bn{k + 1}", "nfet", "pb nb rs vss", bias["nmos"], "bias")
     cell.add("bp0", "pfet", "pb pb vdd vdd", bias["pmos"], "bias")
     cell.add("bp1", "pfet", "nb pb vdd vdd", bias["pmos"], "bias")
-    for k in range(int(bias.get("decoupling", {}).get("count", 0))):
-        side = float(bias["decoupling"]["side_um"])
-        cell.add(f"bc{k}", "mim", "pb vdd", {"w": side, "l": side}, "bias")
-    for k in range(int(bias.get("ground", {}).get("count", 0))):
-        side = float(bias["ground"]["side_um"])
-        cell.add(f"bg{k}", "mim", "nb vss", {"w": side, "l": side}, "bias")
 
     # each stage has a load line of its own, so that the swing of one stage after an overdrive
-    # reaches no other stage and the line recovers within tens of nanoseconds
+    # reaches no other stage through a shared line
     for k, stage in enumerate(size["stages"], start=1):
         cell.add(f"bl{k}", "nfet", (f"pa{k}", "nb", "vss", "vss"), bias["nmos"], "bias")
         cell.add(f"bd{k}", "pfet", (f"pa{k}", f"pa{k}", "vdd", "vdd"), stage["line"], "bias")
@@ -169,21 +163,12 @@ def comparator(sizes):
         if "pswitch" in stage or "dummy" in stage:
             cell.add(f"azi{k}", "nfet", (f"az{k}b", f"az{k}", "vss", "vss"), logic["nmos"], "preamplifier")
             cell.add(f"azj{k}", "pfet", (f"az{k}b", f"az{k}", "vdd", "vdd"), logic["pmos"], "preamplifier")
-        if k == 1 and "clamp" in size:
-            cell.add(f"cl{k}", "nfet", (out, "clr", "vc", "vss"), size["clamp"]["switch"], "preamplifier")
         if k < len(stages):
             side = float(stage["coupling_um"])
             cell.add(f"cc{k}", "mim", (f"i{k + 1}", out), {"w": side, "l": side}, "preamplifier")
             side = float(stage["ground_um"])
             cell.add(f"cg{k}", "mim", (f"i{k + 1}", "vss"), {"w": side, "l": side}, "preamplifier")
     last = f"o{len(stages)}"
-
-    # replica of stage 1 for the clamp level
-    if "clamp" in size:
-        clamp = size["clamp"]
-        cell.add("cn", "nfet", "vc vc sc vss", clamp["nmos"], "preamplifier")
-        cell.add("cs", "nfet", "sc sc vss vss", clamp["shift"], "preamplifier")
-        cell.add("cp", "pfet", "vc pb vdd vdd", clamp["load"], "preamplifier")
 
     # replica of the last stage for the latch driver
     cell.add("rn", "nfet", "vr vr vss vss", size["replica"]["nmos"], "latch")
