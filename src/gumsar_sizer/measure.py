@@ -139,8 +139,8 @@ def time_constant(first, second, third, step):
 
 def release(log):
     """Comparator-only residual at the design's spacing (series design) and at each swept spacing (series sNNN, in ns),
-    the open-loop time constants of stages 1 and 2 just after their release, and the least ratio of release spacing
-    to the time constant of the stage released before it."""
+    the open-loop time constants of stages 1 and 2 from small steps of x after their release, and the least ratio
+    of release spacing to the time constant of the stage released before it."""
     found = printed(log, [f"stage{k}_{c}" for k in (1, 2) for c in "abc"])
     taus = [time_constant(*(found[f"stage{k}_{c}"] for c in "abc"), RELEASE_STEP_NS) for k in (1, 2)]
     series, bounds, span = read_log(log)
@@ -157,16 +157,22 @@ def release(log):
     return figures
 
 
+def series_flips(log, names):
+    """The flip figures of each named series, each against the middle of its bounds, and the LSB in volts;
+    a series without a flip fails."""
+    series, bounds, span = read_log(log)
+    _expect(log, series, names)
+    lsb = (span[1] - span[0]) / CODES
+    found = {name: flip_figures(series[name], bounds[name], lsb, sum(bounds[name]) / 2) for name in series}
+    if missing := [name for name in names if not found[name]["flip_found"]]:
+        raise MeasureError(f"{log}: no flip in the series {', '.join(missing)}")
+    return found, lsb
+
+
 def overdrive(log):
     """Shift of the comparator-only residual of the d6 trial after a d7 trial far to the other side (series high and
     low), against that of a d7 trial with no overdrive before it (series mid); the worse of both senses."""
-    series, bounds, span = read_log(log)
-    _expect(log, series, ["mid", "high", "low"])
-    lsb = (span[1] - span[0]) / CODES
-    found = {name: flip_figures(series[name], bounds[name], lsb, sum(bounds[name]) / 2) for name in series}
-    if not all(figures["flip_found"] for figures in found.values()):
-        missing = [name for name, figures in found.items() if not figures["flip_found"]]
-        raise MeasureError(f"{log}: no flip in the series {', '.join(missing)}")
+    found, lsb = series_flips(log, ["mid", "high", "low"])
     base = found["mid"]["comp_signed_lsb"]
     shifts = {name: abs(found[name]["comp_signed_lsb"] - base) for name in ("high", "low")}
     return {"mid_lsb": base, "high_lsb": shifts["high"], "low_lsb": shifts["low"], "residual_lsb": max(shifts.values())}
@@ -174,12 +180,7 @@ def overdrive(log):
 
 def memory(log):
     """Shift of the flip input at mid-scale between a previous decision of 0 (series zero) and of 1 (series one)."""
-    series, bounds, span = read_log(log)
-    _expect(log, series, ["zero", "one"])
-    lsb = (span[1] - span[0]) / CODES
-    found = {name: flip_figures(series[name], bounds[name], lsb, sum(bounds[name]) / 2) for name in series}
-    if missing := [name for name, figures in found.items() if not figures["flip_found"]]:
-        raise MeasureError(f"{log}: no flip in the series {', '.join(missing)}")
+    found, lsb = series_flips(log, ["zero", "one"])
     shift = (found["one"]["flip_v"] - found["zero"]["flip_v"]) / lsb
     return {"zero_lsb": found["zero"]["comp_signed_lsb"], "one_lsb": found["one"]["comp_signed_lsb"],
             "shift_lsb": abs(shift), "signed_shift_lsb": shift}
