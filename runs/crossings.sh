@@ -6,9 +6,12 @@ jobs=${JOBS:-4}
 out=build/crossings
 mkdir -p "$out"
 
-# name, vdd and temperature of each crossing, as in runs/crossings.toml
-crossings="tt_3v0:3.0:27 tt_3v6:3.6:27 sf_3v0_hot:3.0:125 sf_3v6_hot:3.6:125 ff_3v0_hot:3.0:125
-ss_3v0_hot_low:3.0:125 ss_3v0_cold:3.0:-40 ff_3v6_cold_high:3.6:-40 fs_3v6_cold:3.6:-40 fs_3v0_cold:3.0:-40"
+# name, vdd and temperature of each crossing of runs/crossings.toml
+crossings=$(python3 -c '
+import tomllib
+corners = tomllib.load(open("runs/crossings.toml", "rb"))["corner"]
+print(" ".join(":".join(str(c[key]) for key in ("name", "vdd", "temp")) for c in corners))')
+test -n "$crossings"
 benches="offset memory xrange release overdrive hold current startup"
 
 run() {

@@ -53,7 +53,7 @@ The figures below are first-order estimates. The simulated figures are in the ne
 | latch and replica offset | 30 mV divided by about 3,000, 0.002 LSB | |
 | resolution | 1/16 LSB at VIN is 0.37 mV at X, about 1 V at o3 in the linear limit, so the trial is limited by settling, not gain | 1/16 LSB |
 
-The simulated supply current is 5.27 uA at tt, within 20 % of the estimate. The extracted cell at tt gives gains of 22, 23 and 23 for stages 1 to 3 and attenuations of 0.21 and 0.25 from o1 to i2 and from o2 to i3, from the node voltages at the end of two trials 0.05 LSB apart next to the flip (the offset bench's deck at tt, run outside the project). The gain from X to o3 is therefore about 620, so the latch and replica offset is about 0.01 LSB. The settling of stage 1 in the release bench is 119 ns at tt, three times the estimate. The estimate leaves out the load line, on which o1 acts through the gate-drain capacitance of ap1 and which sets the load current at six times its own.
+The simulated supply current is 5.27 uA at tt in the sign-off run of commit d6242dd, within 20 % of the estimate. The extracted cell at tt gives gains of 22, 23 and 23 for stages 1 to 3 and attenuations of 0.21 and 0.25 from o1 to i2 and from o2 to i3, from the node voltages at the end of two trials 0.05 LSB apart next to the flip (the offset bench's deck at tt from the same run, rerun outside the project). The gain from X to o3 is therefore about 620, so the latch and replica offset is about 0.01 LSB. The settling of stage 1 in the release bench of that run is 119 ns at tt, three times the estimate. The estimate leaves out the load line, on which o1 acts through the gate-drain capacitance of ap1 and which sets the load current at six times its own.
 
 The X-referred size of one LSB is VREF/256 times C1 over the total capacitance at X, 5.86 mV for the drawn ratio of one half. The hold bench measures it in the same run as one step of the LSB plate.
 
