@@ -19,7 +19,7 @@ Before stage 1 is closed, a pfet precharges X to vdd. Stage 1 then pulls X down 
 | x | analog | common top plate of the array |
 | pre_n | input | precharge of x to vdd, active low |
 | az1, az2, az3 | input | auto-zero of stages 1 to 3, switch closed while high |
-| clr | input | clamp of the stage outputs at the start of a bit cycle, active high |
+| clr | input | drives no device in the present cell; the benches still drive it high for the first 100 ns of every bit cycle |
 | lat | input | latch, evaluates while high, reset while low |
 | out | output | 1 where VIN is above the DAC level of the trial, held from the latch instant to the next evaluation |
 
