@@ -1,7 +1,8 @@
 * mean supply current of the comparator over whole conversions at 100 ks/s
 .include input_array.spice
-.param vref=3.0 tcycle=1000n period={10*tcycle}
-.param tpre=40n taz=50n gap1=600n gap2=450n tclr=100n tlatch=700n wlat=80n tedge=2n
+* a conversion of nsample cycles of sampling and eight bit cycles every 10 us
+.include timing.inc
+.param vref=3.0 period=10u tcycle={period/(nsample+8)}
 
 vsup vdd 0 {vdd}
 vvref vref 0 {vref}
@@ -13,7 +14,7 @@ vpre pre_n 0 pulse({vdd} 0 0 {tedge} {tedge} {tpre} {period})
 vaz1 az1 0 pulse(0 {vdd} {taz} {tedge} {tedge} {tcycle-300n-taz} {period})
 vaz2 az2 0 pulse(0 {vdd} 0 {tedge} {tedge} {tcycle-300n+gap1} {period})
 vaz3 az3 0 pulse(0 {vdd} 0 {tedge} {tedge} {tcycle-300n+gap1+gap2} {period})
-vwin window 0 pulse(0 1 {2*tcycle} {tedge} {tedge} {8*tcycle-tedge} {period})
+vwin window 0 pulse(0 1 {nsample*tcycle} {tedge} {tedge} {8*tcycle-tedge} {period})
 vtick clamp 0 pulse(0 1 0 {tedge} {tedge} {tclr} {tcycle})
 vtock strobe 0 pulse(0 1 {tlatch} {tedge} {tedge} {wlat} {tcycle})
 bclr clr 0 v={vdd}*v(clamp)*v(window)

@@ -9,14 +9,16 @@ vin vin 0 1.8
 .ic v(out)=0
 
 * trials of a conversion of 0.6 vref, then the array back in its sampling state
-.param tback={10*tcycle} tstep={10*tcycle+500n}
+.param tback={tconv+8*tcycle} tstep={tconv+8*tcycle+500n}
+.csparam t_back={tback}
+.csparam t_step={tstep}
 vback back 0 pwl 0 0 {tback} 0 {tback+tedge} 1
-vd7 d7s 0 pwl 0 0 {2*tcycle} 0 {2*tcycle+tedge} 1
-vd6 d6s 0 pwl 0 0 {3*tcycle} 0 {3*tcycle+tedge} 1 {4*tcycle} 1 {4*tcycle+tedge} 0
-vd5 d5s 0 pwl 0 0 {4*tcycle} 0 {4*tcycle+tedge} 1 {5*tcycle} 1 {5*tcycle+tedge} 0
-vd4 d4s 0 pwl 0 0 {5*tcycle} 0 {5*tcycle+tedge} 1
-vd3 d3s 0 pwl 0 0 {6*tcycle} 0 {6*tcycle+tedge} 1
-vtap taps 0 pwl 0 0 {7*tcycle} 0 {7*tcycle+tedge} 0.5 {8*tcycle} 0.5 {8*tcycle+tedge} 0.25 {9*tcycle} 0.25 {9*tcycle+tedge} 0.125 {tstep} 0.125
+vd7 d7s 0 pwl 0 0 {tconv} 0 {tconv+tedge} 1
+vd6 d6s 0 pwl 0 0 {tconv+tcycle} 0 {tconv+tcycle+tedge} 1 {tconv+2*tcycle} 1 {tconv+2*tcycle+tedge} 0
+vd5 d5s 0 pwl 0 0 {tconv+2*tcycle} 0 {tconv+2*tcycle+tedge} 1 {tconv+3*tcycle} 1 {tconv+3*tcycle+tedge} 0
+vd4 d4s 0 pwl 0 0 {tconv+3*tcycle} 0 {tconv+3*tcycle+tedge} 1
+vd3 d3s 0 pwl 0 0 {tconv+4*tcycle} 0 {tconv+4*tcycle+tedge} 1
+vtap taps 0 pwl 0 0 {tconv+5*tcycle} 0 {tconv+5*tcycle+tedge} 0.5 {tconv+6*tcycle} 0.5 {tconv+6*tcycle+tedge} 0.25 {tconv+7*tcycle} 0.25 {tconv+7*tcycle+tedge} 0.125 {tstep} 0.125
 bc1 c1 0 v=v(vin)*(1-v(conv)+v(back))
 bd7 d7 0 v=v(vref)*v(d7s)*(1-v(back))
 bd6 d6 0 v=v(vref)*v(d6s)*(1-v(back))
@@ -28,10 +30,13 @@ xarray x c1 d7 d6 d5 d4 d3 lsb 0 input_array
 xdut vdd 0 x pre_n az1 az2 az3 clr lat out comparator
 
 .control
-tran 1n 9000n 0 2n
-meas tran xrel find v(x) at=1590n
-meas tran xback find v(x) at=8400n
-meas tran xstep find v(x) at=8900n
+let tback_x = t_back + 400n
+let tstep_x = t_step + 400n
+let tstop = t_step + 500n
+tran 1n $&tstop 0 2n
+meas tran xrel find v(x) at=$&t_rel
+meas tran xback find v(x) at=$&tback_x
+meas tran xstep find v(x) at=$&tstep_x
 let residue_per_lsb_mv = abs(xstep - xback) * 1000
 let drift_lsb = abs(xback - xrel) / abs(xstep - xback)
 print residue_per_lsb_mv

@@ -30,10 +30,10 @@ foreach previous 0 1
   while k < 11
     let mid = (lo + hi) / 2
     alter vin dc = $&mid
-    tran 1n 2400n 0 2n
-    meas tran xrel find v(x) at=1590n
-    meas tran xtrial find v(x) at=2290n
-    meas tran decision find v(out) at=2390n
+    tran 1n $&t_end 0 2n
+    meas tran xrel find v(x) at=$&t_rel
+    meas tran xtrial find v(x) at=$&t_x
+    meas tran decision find v(out) at=$&t_decide
     let supply = @vsup[dc]
     let dx = xtrial - xrel
     echo trial $series $&k $&mid $&dx $&decision $&supply

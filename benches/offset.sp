@@ -24,10 +24,10 @@ while k < 14
   let mid = (lo + hi) / 2
   alter vin dc = $&mid
   alter vprevious dc = $&level
-  tran 1n 2400n 0 2n
-  meas tran xrel find v(x) at=1590n
-  meas tran xtrial find v(x) at=2290n
-  meas tran decision find v(out) at=2390n
+  tran 1n $&t_end 0 2n
+  meas tran xrel find v(x) at=$&t_rel
+  meas tran xtrial find v(x) at=$&t_x
+  meas tran decision find v(out) at=$&t_decide
   let supply = @vsup[dc]
   let dx = xtrial - xrel
   echo trial mid $&k $&mid $&dx $&decision $&supply

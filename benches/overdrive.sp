@@ -23,15 +23,21 @@ foreach keep 2 1 0
     alter vkeep dc = 1
     let lo = 126 * lsb
     set series = mid
-    set xat = 2290n
-    set decideat = 2390n
-    set stopat = 2400n
+    let t = t_x
+    set xat = "$&t"
+    let t = t_decide
+    set decideat = "$&t"
+    let t = t_end
+    set stopat = "$&t"
   else
     alter vkeep dc = $keep
     let lo = (62 + 128 * $keep) * lsb
-    set xat = 3090n
-    set decideat = 3190n
-    set stopat = 3200n
+    let t = t_x + t_cycle
+    set xat = "$&t"
+    let t = t_decide + t_cycle
+    set decideat = "$&t"
+    let t = t_end + t_cycle
+    set stopat = "$&t"
     if $keep > 0
       set series = high
     else
@@ -45,7 +51,7 @@ foreach keep 2 1 0
     let mid = (lo + hi) / 2
     alter vin dc = $&mid
     tran 1n $stopat 0 2n
-    meas tran xrel find v(x) at=1590n
+    meas tran xrel find v(x) at=$&t_rel
     meas tran xtrial find v(x) at=$xat
     meas tran decision find v(out) at=$decideat
     let supply = @vsup[dc]

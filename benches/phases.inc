@@ -1,6 +1,6 @@
 * phases of the comparator: precharge of x, ordered release, clamp and latch in every bit cycle
-.param tpre=40n taz=50n gap1=600n gap2=450n tclr=100n tlatch=700n wlat=80n tedge=2n
-.param trel1={tcycle-300n} trel2={tcycle-300n+gap1} trel3={tcycle-300n+gap1+gap2} tconv={2*tcycle}
+.include timing.inc
+.param trel1={tcycle-300n} trel2={tcycle-300n+gap1} trel3={tcycle-300n+gap1+gap2} tconv={nsample*tcycle}
 
 vpre pre_n 0 pwl 0 0 {tpre} 0 {tpre+tedge} {vdd}
 vaz1 az1 0 pwl 0 0 {taz} 0 {taz+tedge} {vdd} {trel1} {vdd} {trel1+tedge} 0
@@ -14,3 +14,16 @@ vconv conv 0 pwl 0 0 {tconv} 0 {tconv+tedge} 1
 .param tprevious={trel3+20n}
 vprevious previous 0 0
 bprevious out 0 i=1m*(v(out)-v(previous)*(time>{tprevious}))*(time<{tprevious+20n})
+
+* instants for the control sections: the start of the trials, x just before them, x before the first latch,
+* the first decision and the end of the first bit cycle, one bit cycle, the releases and their spacings
+.csparam t_conv={tconv}
+.csparam t_rel={tconv-10n}
+.csparam t_x={tconv+tlatch-10n}
+.csparam t_decide={tconv+tcycle-10n}
+.csparam t_end={tconv+tcycle}
+.csparam t_cycle={tcycle}
+.csparam t_rel1={trel1}
+.csparam t_rel2={trel2}
+.csparam gap1_design={gap1}
+.csparam gap2_design={gap2}

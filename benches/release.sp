@@ -12,12 +12,18 @@ bc1 c1 0 v=v(vin)*(1-v(conv))
 bd7 d7 0 v=v(vref)*v(conv)
 xarray x c1 d7 0 0 0 0 plate 0 input_array
 
-* small steps of x through the lsb plate, 20 ns after the release of stages 1 and 2, for their time constants
+* small steps of x through the lsb plate, 20 ns after the release of stages 1 and 2, for their time constants,
+* each sampled tprobe, 2 tprobe and 3 tprobe after its step
+.param tprobe=60n
+.csparam t_probe={tprobe}
 vprobe probe 0 0
-bplate plate 0 v=v(probe)*60m*(min(max((time-520n)/2n,0),1)-min(max((time-1120n)/2n,0),1))
+bplate plate 0 v=v(probe)*60m*(min(max((time-{trel1+20n})/2n,0),1)-min(max((time-{trel2+20n})/2n,0),1))
 xdut vdd 0 x pre_n az1 az2 az3 clr lat out comparator
 
 .control
+* the design's spacings, kept in shell variables because the sweep below changes them and each run makes a new plot
+set gap1 = "$&gap1_design"
+set gap2 = "$&gap2_design"
 let lsb = @vvref[dc] / 256
 foreach spacing 0 100 50 20 10 5 2 1
   if $spacing > 0
@@ -35,10 +41,10 @@ foreach spacing 0 100 50 20 10 5 2 1
   while k < 11
     let mid = (lo + hi) / 2
     alter vin dc = $&mid
-    tran 1n 2400n 0 2n
-    meas tran xrel find v(x) at=1590n
-    meas tran xtrial find v(x) at=2290n
-    meas tran decision find v(out) at=2390n
+    tran 1n $&t_end 0 2n
+    meas tran xrel find v(x) at=$&t_rel
+    meas tran xtrial find v(x) at=$&t_x
+    meas tran decision find v(out) at=$&t_decide
     let supply = @vsup[dc]
     let dx = xtrial - xrel
     echo trial $series $&k $&mid $&dx $&decision $&supply
@@ -51,17 +57,38 @@ foreach spacing 0 100 50 20 10 5 2 1
   end
 end
 echo range 0 $&@vvref[dc]
-alterparam gap1 = 600n
-alterparam gap2 = 450n
+alterparam gap1 = $gap1
+alterparam gap2 = $gap2
 reset
 alter vin dc = 1.5
 alter vprobe dc = 1
-tran 1n 1310n 0 0.2n
-meas tran stage1_a find v(xdut.o1) at=580n
-meas tran stage1_b find v(xdut.o1) at=640n
-meas tran stage1_c find v(xdut.o1) at=700n
-meas tran stage2_a find v(xdut.o2) at=1180n
-meas tran stage2_b find v(xdut.o2) at=1240n
-meas tran stage2_c find v(xdut.o2) at=1300n
+* sample instants: tprobe, 2 tprobe and 3 tprobe after each step
+let t = t_rel1 + 20n + t_probe
+set t1a = "$&t"
+let t = t + t_probe
+set t1b = "$&t"
+let t = t + t_probe
+set t1c = "$&t"
+let t = t_rel2 + 20n + t_probe
+set t2a = "$&t"
+let t = t + t_probe
+set t2b = "$&t"
+let t = t + t_probe
+set t2c = "$&t"
+let t = t + 10n
+set tstop = "$&t"
+tran 1n $tstop 0 0.2n
+meas tran stage1_a find v(xdut.o1) at=$t1a
+meas tran stage1_b find v(xdut.o1) at=$t1b
+meas tran stage1_c find v(xdut.o1) at=$t1c
+meas tran stage2_a find v(xdut.o2) at=$t2a
+meas tran stage2_b find v(xdut.o2) at=$t2b
+meas tran stage2_c find v(xdut.o2) at=$t2c
+let gap1_ns = $gap1 * 1e9
+let gap2_ns = $gap2 * 1e9
+let probe_ns = t_probe * 1e9
+print gap1_ns
+print gap2_ns
+print probe_ns
 .endc
 .end

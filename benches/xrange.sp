@@ -16,12 +16,12 @@ xdut vdd 0 x pre_n az1 az2 az3 clr lat out comparator
 .control
 let full = @vvref[dc]
 alter vin dc = $&full
-tran 1n 2400n 0 1n
-meas tran lowest min v(x) from=1600n to=2400n
+tran 1n $&t_end 0 1n
+meas tran lowest min v(x) from=$&t_conv to=$&t_end
 set low = "$&lowest"
 alter vin dc = 0
-tran 1n 2400n 0 1n
-meas tran x_high_v max v(x) from=1600n to=2400n
+tran 1n $&t_end 0 1n
+meas tran x_high_v max v(x) from=$&t_conv to=$&t_end
 let x_low_v = $low
 let headroom = @vsup[dc] - x_high_v
 let margin_v = x_low_v

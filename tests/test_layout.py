@@ -199,7 +199,7 @@ def test_tracks_keep_clear_of_the_capacitor_plates(floor):
 
 
 # the cell misses its area goal, so this case is listed on the pending list as miss:comparator_area
-@pytest.mark.xfail(strict=True, reason="miss:comparator_area, 4396 um2 against the goal of 4000 um2")
+@pytest.mark.xfail(strict=True, reason="miss:comparator_area, 4127 um2 against the goal of 4000 um2")
 def test_area_is_within_the_budget(floor):
     assert floor.area <= 4000
 
@@ -214,8 +214,10 @@ def test_quiet_nets_ride_no_trunk(cell, floor):
 
 def test_series_chains_are_drawn_as_one_array(cell, floor):
     found = {tuple(device.name for device in chain) for chain in layout.chains(cell)}
-    assert ("sp0", "sp1", "sp2", "sp3", "sp4", "sp5") in found
-    assert tuple(f"br{k}" for k in range(8)) in found
+    startup = netlist.load_sizes(SIZES)["comparator"]["startup"]["pullup"]["stack"]
+    segments = netlist.load_sizes(SIZES)["comparator"]["bias"]["resistor"]["segments"]
+    assert tuple(f"sp{k}" for k in range(int(startup))) in found
+    assert tuple(f"br{k}" for k in range(int(segments))) in found
     arrays = [fp for fp, origin in floor.devices if len(fp.devices) > 1]
     assert len(arrays) == len(found)
     for fp in arrays:

@@ -136,8 +136,9 @@ def settling(name, tau, step=60.0, swing=0.04):
     return [f"{name}_{c} = {0.8 + swing * (1 - math.exp(-(k * step + 20) / tau)):.9g}" for k, c in enumerate("abc")]
 
 
-def release_log(design, sweep, tau1=40.0, tau2=30.0):
-    lines = settling("stage1", tau1) + settling("stage2", tau2)
+def release_log(design, sweep, tau1=40.0, tau2=30.0, gaps=(600, 450), probe=60.0):
+    lines = settling("stage1", tau1, probe) + settling("stage2", tau2, probe)
+    lines += [f"gap1_ns = {gaps[0]:g}", f"gap2_ns = {gaps[1]:g}", f"probe_ns = {probe:g}"]
     for name, offset_lsb in [("design", design)] + [(f"s{spacing}", value) for spacing, value in sweep.items()]:
         lines += bisection_log(1.5 + offset_lsb * LSB, steps=11, low=1.5 - 8 * LSB, high=1.5 + 8 * LSB,
                                series=name, x_zero=1.5, bounds=True)
@@ -157,6 +158,32 @@ def test_release_spacing_ratio_takes_the_least(tmp_path, tau1, tau2, ratio):
     assert figures["tau1_ns"] == pytest.approx(tau1, rel=1e-3)
     assert figures["tau2_ns"] == pytest.approx(tau2, rel=1e-3)
     assert figures["spacing_ratio"] == pytest.approx(ratio, rel=1e-3)
+
+
+@pytest.mark.parametrize("gaps, ratio", [((1000, 850), 25.0), ((850, 1000), 21.25), ((1000, 300), 10.0)])
+def test_release_spacing_ratio_uses_the_printed_spacings(tmp_path, gaps, ratio):
+    figures = measure.release(write(tmp_path, release_log(0.02, {}, 40.0, 30.0, gaps)))
+    assert figures["spacing_ratio"] == pytest.approx(ratio, rel=1e-3)
+
+
+def test_release_time_constant_uses_the_printed_probe_spacing(tmp_path):
+    figures = measure.release(write(tmp_path, release_log(0.02, {}, 40.0, 30.0, probe=25.0)))
+    assert figures["tau1_ns"] == pytest.approx(40.0, rel=1e-3)
+    assert figures["tau2_ns"] == pytest.approx(30.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("name", ["gap1_ns", "gap2_ns", "probe_ns"])
+def test_release_without_a_spacing_fails(tmp_path, name):
+    lines = [line for line in release_log(0.02, {}) if not line.startswith(name)]
+    with pytest.raises(measure.MeasureError):
+        measure.release(write(tmp_path, lines))
+
+
+@pytest.mark.parametrize("name", ["gap1_ns", "gap2_ns", "probe_ns"])
+def test_release_with_a_spacing_of_zero_fails(tmp_path, name):
+    lines = [f"{name} = 0" if line.startswith(name) else line for line in release_log(0.02, {})]
+    with pytest.raises(measure.MeasureError):
+        measure.release(write(tmp_path, lines))
 
 
 def test_release_spacing_ratio_just_either_side_of_five(tmp_path):
@@ -186,7 +213,7 @@ def test_release_without_design_series_fails(tmp_path):
 
 
 def test_bounds_outside_the_range_fail(tmp_path):
-    lines = settling("stage1", 40.0) + settling("stage2", 30.0)
+    lines = [line for line in release_log(0.02, {}) if not line.startswith(("trial", "bounds", "range"))]
     lines += bisection_log(1.5, steps=11, low=-0.1, high=0.5, series="design", bounds=True)
     with pytest.raises(measure.MeasureError, match="outside the input range"):
         measure.release(write(tmp_path, lines))

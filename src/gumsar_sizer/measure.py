@@ -125,10 +125,6 @@ def offset(log):
     return flip_figures(series["mid"], bounds["mid"], lsb, (span[0] + span[1]) / 2)
 
 
-RELEASE_STEP_NS = 60
-RELEASE_GAPS_NS = (600, 450)
-
-
 def time_constant(first, second, third, step):
     """Time constant of an exponential settling sampled at three equally spaced instants."""
     rise, later = second - first, third - second
@@ -139,10 +135,14 @@ def time_constant(first, second, third, step):
 
 def release(log):
     """Comparator-only residual at the design's spacing (series design) and at each swept spacing (series sNNN, in ns),
-    the open-loop time constants of stages 1 and 2 from small steps of x after their release, and the least ratio
-    of release spacing to the time constant of the stage released before it."""
-    found = printed(log, [f"stage{k}_{c}" for k in (1, 2) for c in "abc"])
-    taus = [time_constant(*(found[f"stage{k}_{c}"] for c in "abc"), RELEASE_STEP_NS) for k in (1, 2)]
+    the open-loop time constants of stages 1 and 2 from small steps of x after their release, sampled probe_ns apart,
+    and the least ratio of the design's release spacings (gap1_ns, gap2_ns, as the deck printed them) to the time
+    constant of the stage released before each."""
+    found = printed(log, [f"stage{k}_{c}" for k in (1, 2) for c in "abc"] + ["gap1_ns", "gap2_ns", "probe_ns"])
+    if min(found[name] for name in ("gap1_ns", "gap2_ns", "probe_ns")) <= 0:
+        raise MeasureError(f"{log}: a release spacing or the probe spacing is not positive")
+    taus = [time_constant(*(found[f"stage{k}_{c}"] for c in "abc"), found["probe_ns"]) for k in (1, 2)]
+    gaps = (found["gap1_ns"], found["gap2_ns"])
     series, bounds, span = read_log(log)
     if "design" not in series or not all(name == "design" or name[1:].isdigit() for name in series):
         raise MeasureError(f"{log}: expected the series design and sNNN, found {', '.join(series)}")
@@ -153,7 +153,7 @@ def release(log):
         key = "residual_lsb" if name == "design" else f"residual_{name[1:]}ns_lsb"
         figures[key] = found["comp_residual_lsb"]
     figures["tau1_ns"], figures["tau2_ns"] = taus
-    figures["spacing_ratio"] = min(gap / tau for gap, tau in zip(RELEASE_GAPS_NS, taus))
+    figures["spacing_ratio"] = min(gap / tau for gap, tau in zip(gaps, taus))
     return figures
 
 

@@ -151,6 +151,11 @@ def comparator(sizes):
         cell.add(f"an{k}", "nfet", (out, into, source, "vss"), stage["nmos"], "preamplifier")
         if "shift" in stage:
             cell.add(f"as{k}", "nfet", (source, source, "vss", "vss"), stage["shift"], "preamplifier")
+        # a diode-connected nfet from the output to the stage's source, longer than the input device, so that it
+        # carries only a few per cent of the stage current at balance; it adds its gm to the output conductance, and
+        # after a trial that drives the output up it takes the whole stage current, which bounds the swing
+        if "diode" in stage:
+            cell.add(f"ad{k}", "nfet", (out, out, source, "vss"), stage["diode"], "preamplifier")
         cell.add(f"ap{k}", "pfet", (out, f"pa{k}", "vdd", "vdd"), stage["load"], "preamplifier")
         cell.add(f"az{k}", "nfet", (into, f"az{k}", out, "vss"), stage["switch"], "preamplifier")
         if "pswitch" in stage:
@@ -166,8 +171,9 @@ def comparator(sizes):
         if k < len(stages):
             side = float(stage["coupling_um"])
             cell.add(f"cc{k}", "mim", (f"i{k + 1}", out), {"w": side, "l": side}, "preamplifier")
-            side = float(stage["ground_um"])
-            cell.add(f"cg{k}", "mim", (f"i{k + 1}", "vss"), {"w": side, "l": side}, "preamplifier")
+            if "ground_um" in stage:
+                side = float(stage["ground_um"])
+                cell.add(f"cg{k}", "mim", (f"i{k + 1}", "vss"), {"w": side, "l": side}, "preamplifier")
     last = f"o{len(stages)}"
 
     # replica of the last stage for the latch driver
