@@ -1,5 +1,5 @@
-* operating point of the preamplifier in auto-zero: stage currents, the share of the diode-connected nfets and the
-* gain of stage 2; device names are those of the schematic, so run it with --schematic
+* operating point of the preamplifier in auto-zero: the bias current, the current of the first load line, the stage
+* currents, the share of the diode-connected nfets and the gain of stage 2; device names are those of the schematic, so run it with --schematic
 vsup vdd 0 {vdd}
 vpre pre_n 0 {vdd}
 vaz1 az1 0 {vdd}
@@ -19,6 +19,8 @@ let ad2 = @m.xdut.xad2.msky130_fd_pr__nfet_g5v0d10v5[id]
 let gm2 = @m.xdut.xan2.msky130_fd_pr__nfet_g5v0d10v5[gm]
 let gd2 = @m.xdut.xad2.msky130_fd_pr__nfet_g5v0d10v5[gm]
 let go2 = @m.xdut.xan2.msky130_fd_pr__nfet_g5v0d10v5[gds] + @m.xdut.xad2.msky130_fd_pr__nfet_g5v0d10v5[gds] + @m.xdut.xap2.msky130_fd_pr__pfet_g5v0d10v5[gds]
+let bias_ua = abs(@m.xdut.xbp0.msky130_fd_pr__pfet_g5v0d10v5[id]) * 1e6
+let line_ua = abs(@m.xdut.xbd1.msky130_fd_pr__pfet_g5v0d10v5[id]) * 1e6
 let stage1_ua = (an1 + ad1) * 1e6
 let stage2_ua = (an2 + ad2) * 1e6
 let stage1_diode_share = ad1 / (an1 + ad1)
@@ -26,6 +28,8 @@ let stage2_diode_share = ad2 / (an2 + ad2)
 let stage2_gain = gm2 / (gd2 + go2)
 let stage2_gain_without_diode = gm2 / (go2 - @m.xdut.xad2.msky130_fd_pr__nfet_g5v0d10v5[gds])
 let x_az_v = v(x)
+print bias_ua
+print line_ua
 print stage1_ua
 print stage2_ua
 print stage1_diode_share
