@@ -8,6 +8,8 @@ The last stage output o3 is compared with vr, the output of a diode-connected re
 
 All bias comes from vdd. A beta-multiplier of nfets with a 4:1 ratio and a res_high_po resistor of nine segments sets about 0.29 uA in its gate lines nb and pb. Each preamplifier stage has a load line of its own (pa1, pa2, pa3), made by an nfet mirror of nb into a diode-connected pfet, and the replica shares the line of stage 3, which it copies. The loads of stages 1 and 2 are 2 um long (4 um and 1.7 um wide) against line diodes of 3 um and 4 um, so that their gate area and gate-drain capacitance on the line stay small. Stage 1 draws 1.18 uA and stage 2 1.00 uA at tt, and stage 3 runs at twice the bias current. The lines carry no decoupling capacitor. In the first version the load of stage 1 hung on pb and the loads of stages 2 and 3 on one decoupled line. After a trial far from balance the swing of each stage output reached its line through the load's gate-drain and channel charge, and the decoupled lines took longer than a bit cycle to recover, so the fine decision of the next trial moved by 0.28 LSB at tt on the schematic and by up to 0.60 LSB after extraction. With a line of its own for each stage no swing of one stage reaches another, and on the schematic the shift after an overdrive fell to 0.008 LSB at tt, but after extraction it stayed at 0.22 LSB, because the extracted stages settled with 119 ns and more (see Simulated figures for how this was found and mended). The driver takes its pfet bias from pb and has its own nfet bias line nd for its tail and sink, decoupled to vss.
 
+The start-up is a stack of six long pfets (sp0 to sp5) from vdd to the node st, with their gates at vss, a sense nfet sn0 from st to vss with its gate on nb, and a kick nfet sn1 from pb to nb with its gate on st. While the bias is off, the pull-up lifts st and sn1 draws current out of pb into nb, which starts the beta-multiplier; once the bias runs, sn0 holds st near vss and sn1 is off. The sense device is 8 um wide (two pieces of 4 um). With the 2 um sense device of commit 6189b2d the pull-up, whose gates see the whole supply, was stronger than sn0 at -40 C: st stood at 1.69 V at ff_cold and 1.90 V at ss with -40 C, above nb, so sn1 stayed on and fed the bias, and at fs with 3.6 V and -40 C the bias ran at 0.52 uA against 0.29 uA at tt. The rows comparator_startup_off and comparator_startup_off_ss_cold hold st at least 0.3 V below nb in auto-zero.
+
 Before stage 1 is closed, a pfet precharges X to vdd. Stage 1 then pulls X down to its trip point through its own input transistor, which is fast from above, while from below the load current would need microseconds to lift the 1.27 pF at X.
 
 ## Ports
@@ -53,7 +55,7 @@ The figures below are first-order estimates. The simulated figures are in the ne
 | latch and replica offset | 30 mV divided by the gain from X to o3 (30 x 32, about 960), 0.005 LSB | |
 | resolution | 1/16 LSB at VIN is 0.37 mV at X, about 0.35 V at o3 in the linear limit, so the trial is limited by settling, not gain | 1/16 LSB |
 
-The simulated supply current is 6.46 uA at tt in the sign-off run of commit 55b19b9 (`signoff run signoff/sar_adc.toml` after `make all`), 8 % above the estimate. The operating point of the schematic in auto-zero, from `signoff sim signoff/sar_adc.toml op --corner tt,ss_hot,ff_cold --schematic --samples 0` at the same commit, gives stage currents of 1.18 uA and 1.00 uA at tt, a share of the diode of 0.6 % in stage 1 (0.2 % to 1.6 % over the three corners) and 4.8 % in stage 2 (4.4 % to 5.0 %), and a gain of stage 2 of 10.5 at tt (9.9 to 11.5), against 23 without the diode's gm and the estimate of 11. In stage 1 the diode's gm is a small part of the output conductance at balance; it serves to bound o1 after a trial far below balance. The settling of stage 1 in the release bench of the sign-off run is 95 ns at tt, 1.6 times the estimate, which leaves out the load line, on which o1 acts through the gate-drain capacitance of ap1.
+The simulated supply current is 6.46 uA at tt in the sign-off run of commit cdfd188 (`signoff run signoff/sar_adc.toml` after `make all`), 8 % above the estimate. The operating point of the schematic in auto-zero, from `signoff sim signoff/sar_adc.toml op --corner tt,ss_hot,ff_cold --schematic --samples 0` at commit cdfd188, gives stage currents of 1.18 uA and 1.00 uA at tt, a share of the diode of 0.6 % in stage 1 (0.2 % to 1.6 % over the three corners) and 4.8 % in stage 2 (4.4 % to 5.0 %), and a gain of stage 2 of 10.5 at tt (9.9 to 11.4), against 23 without the diode's gm and the estimate of 11. In stage 1 the diode's gm is a small part of the output conductance at balance; it serves to bound o1 after a trial far below balance. The settling of stage 1 in the release bench of the sign-off run is 95 ns at tt, 1.6 times the estimate, which leaves out the load line, on which o1 acts through the gate-drain capacitance of ap1.
 
 The X-referred size of one LSB is VREF/256 times C1 over the total capacitance at X, 5.86 mV for the drawn ratio of one half. The hold bench measures it in the same run as one step of the LSB plate.
 
@@ -76,9 +78,9 @@ Each block has rows of its own. The nfets, resistors and MIM capacitors of a blo
 
 Every net has one metal3 track in each pair of rows that it reaches. The tracks run over both rows and the gap between them, and keep 1.25 um from every MIM bottom plate, so the rows need no routing channel. Metal2 stubs join the pins to the tracks. A net that reaches more than one pair of rows also has a metal2 trunk on the left or right side of the cell, whichever gives the shorter tracks. A track through the rows of a quiet net counts four times its length in that choice, so that long tracks stay out of the preamplifier. Each quiet track has a vss track on either side over its whole length, tied to the vss trunk, so that no other wire runs beside it. A quiet net that still needs a trunk gets it outside the vss trunk, on the same side.
 
-The table gives the sum of the extracted capacitances of each net, and the coupling between the nets named, from the extracted netlist that `signoff run signoff/sar_adc.toml` writes after `make all`, and the area from the same run. The floorplan with rows by device kind is the one of commit e83aa25, and the first floorplan by blocks that of commit d23fea7. Both drew the comparator before the stacked diode, the transmission gate and the latch driver were added. The column of commit f0440f7 is the comparator before its stages got their diodes and lost their grounded capacitors, and the last column the present comparator at commit 55b19b9, where DRC, LVS and extraction pass.
+The table gives the sum of the extracted capacitances of each net, and the coupling between the nets named, from the extracted netlist that `signoff run signoff/sar_adc.toml` writes after `make all`, and the area from the same run. The floorplan with rows by device kind is the one of commit e83aa25, and the first floorplan by blocks that of commit d23fea7. Both drew the comparator before the stacked diode, the transmission gate and the latch driver were added. The column of commit f0440f7 is the comparator before its stages got their diodes and lost their grounded capacitors, and the last column the present comparator at commit cdfd188, where DRC, LVS and extraction pass.
 
-| Net | Rows by kind (e83aa25) | Blocks (d23fea7) | Blocks (f0440f7) | Present cell (55b19b9) |
+| Net | Rows by kind (e83aa25) | Blocks (d23fea7) | Blocks (f0440f7) | Present cell (cdfd188) |
 |---|---|---|---|---|
 | cell area | 46.7 um x 169.8 um, 7926 um2 | 56.5 um x 59.9 um, 3386 um2 | 69.6 um x 63.1 um, 4396 um2 | 60.2 um x 68.5 um, 4127 um2 |
 | o1 | 24.2 fF | 9.9 fF | 14.8 fF | 13.2 fF |
@@ -99,26 +101,27 @@ Most of the capacitance of i2 and i3 is to vss, through the shields, and most of
 
 ## Simulated figures
 
-All figures are from the extracted comparator, from `signoff run signoff/sar_adc.toml` after `make all` at commit 55b19b9. The rows with samples are judged on 20 mismatch samples at tt, the others at the three corners without mismatch, and each row named after a condition (tt_3v6, ff_hot, ss_cold) at its one corner with the supply and temperature given in its configuration. The figures per corner come from the same run's bench logs. Every comparator row is met.
+All figures are from the extracted comparator, from `signoff run signoff/sar_adc.toml` after `make all` at commit cdfd188. The rows with samples are judged on 20 mismatch samples at tt, the others at the three corners without mismatch, and each row named after a condition (tt_3v6, ff_hot, ss_cold) at its one corner with the supply and temperature given in its configuration. The figures per corner come from the same run's bench logs. Every comparator row is met except comparator_overdrive_ss_cold, which stands on the pending list with its figure.
 
 | Row | Limit | tt | ss_hot | ff_cold | At the supply and temperature ends |
 |---|---|---|---|---|---|
-| offset, worst of 20 samples at tt | 0.25 LSB | 0.148 | | | |
+| offset, worst of 20 samples at tt | 0.25 LSB | 0.164 | | | |
 | offset_corners | 0.25 LSB | 0.039 | 0.039 | 0.055 | 0.039 at tt and 3.6 V, 0.086 at ff_cold with 3.0 V and 125 C, 0.023 at ss_hot with -40 C |
-| comparator_residual, worst of 20 samples at tt | 0.1 LSB | 0.069 | | | |
-| comparator_residual_corners | 0.1 LSB | 0.004 | 0.015 | 0.015 | 0.007 at tt and 3.6 V, 0.057 at ff_cold with 3.0 V and 125 C |
-| comparator_memory | 1/16 LSB | 0.008 | 0 | 0 | |
-| comparator_x_range | at least 0 V | 0.82 | 0.67 | 0.93 | |
-| comparator_release | 0.1 LSB | 0.033 | 0.039 | 0.038 | 0.074 at ff_cold with 3.0 V and 125 C |
-| comparator_spacing | at least 5 | 10.5 | 7.36 | 10.5 | 5.82 at ss_hot with -40 C |
-| comparator_overdrive | 1/16 LSB | 0.048 | 0.032 | 0.0004 | 0.023 at tt and 3.6 V, 0.021 at ff_cold with 3.0 V and 125 C, 0.056 at ss_hot with -40 C |
-| comparator_hold | 1/16 LSB | 0.007 | 0.003 | 0.001 | |
-| comparator_current | 8 uA | 6.46 | 6.18 | 7.20 | 6.39 at tt and 3.6 V, 7.84 at ff_cold with 3.0 V and 125 C |
-| comparator_startup | at least 1 uA | 5.47 | 6.24 | 6.61 | |
+| comparator_residual, worst of 20 samples at tt | 0.1 LSB | 0.072 | | | |
+| comparator_residual_corners | 0.1 LSB | 0.004 | 0.015 | 0.010 | 0.004 at tt and 3.6 V, 0.057 at ff_cold with 3.0 V and 125 C |
+| comparator_memory | 1/16 LSB | 0.008 | 0 | 0.008 | |
+| comparator_x_range | at least 0 V | 0.82 | 0.67 | 0.90 | |
+| comparator_release | 0.1 LSB | 0.033 | 0.039 | 0.043 | 0.074 at ff_cold with 3.0 V and 125 C |
+| comparator_spacing | at least 5 | 10.5 | 8.26 | 10.6 | 6.28 at ss_hot with -40 C |
+| comparator_overdrive | 1/16 LSB | 0.048 | 0.032 | 0.039 | 0.048 at tt and 3.6 V, 0.021 at ff_cold with 3.0 V and 125 C, 0.175 at ss_hot with -40 C (missed) |
+| comparator_hold | 1/16 LSB | 0.007 | 0.003 | 0.008 | |
+| comparator_current | 8 uA | 6.46 | 6.18 | 5.70 | 7.75 at tt and 3.6 V, 7.84 at ff_cold with 3.0 V and 125 C |
+| comparator_startup | at least 1 uA | 5.47 | 6.24 | 5.00 | |
+| comparator_startup_off | at least 0.3 V | 0.78 | 0.69 | 0.83 | 0.88 at ss_hot with -40 C |
 
-The auto-zero level of x is 1.56 V at tt, 1.40 V at ss_hot and 1.67 V at ff_cold (the op bench). The residue of one LSB at x is 5.28 mV at tt in the hold bench, against 5.86 mV for the drawn ratio, so the parasitic capacitance at x is about 11 % of the array.
+The auto-zero level of x is 1.56 V at tt, 1.41 V at ss_hot and 1.63 V at ff_cold (xrel of the hold bench). The residue of one LSB at x is 5.28 mV at tt in the hold bench, against 5.86 mV for the drawn ratio, so the parasitic capacitance at x is about 11 % of the array.
 
-The time constants behind comparator_spacing come from small steps of x through the lsb plate 20 ns after the release of each stage, sampled 60 ns, 120 ns and 180 ns after the step. Stage 1 settles with 96 ns at tt, 136 ns at ss_hot, 75 ns at ff_cold and 172 ns at ss_hot with -40 C, and the step through stages 1 and 2 with 78 ns, 64 ns, 81 ns and 88 ns. The slowest, stage 1 at ss with 3.0 V and -40 C, still leaves 5.8 time constants in the spacing of 1000 ns.
+The time constants behind comparator_spacing come from small steps of x through the lsb plate 20 ns after the release of each stage, sampled 60 ns, 120 ns and 180 ns after the step. Stage 1 settles with 95 ns at tt, 121 ns at ss_hot, 94 ns at ff_cold and 159 ns at ss_hot with -40 C, and the step through stages 1 and 2 with 78 ns, 65 ns, 80 ns and 109 ns. The slowest, stage 1 at ss with 3.0 V and -40 C, still leaves 6.3 time constants in the spacing of 1000 ns.
 
 ### How the overdrive and spacing rows were met
 
@@ -128,15 +131,17 @@ The comparator of commit 44f99cf missed comparator_overdrive after extraction (0
 - With every extracted capacitor removed the shift is 0.009 LSB, with the coupling capacitors removed and the grounded ones kept 0.049 LSB, and with only the couplings of o1, o2, o3 and s1 removed 0.070 LSB. The extracted capacitance on the stage outputs made stage 1 and the step through stage 2 settle with 119 ns and 129 ns at tt (stage 1 with 168 ns at ss with -40 C), against 79 ns and 73 ns at tt on the schematic, so that the stages had not recovered from the overdrive within the 700 ns before the next latch.
 - An ideal 1 nF on each load line brought the shift to 0.055 LSB at tt. The load's gate-drain capacitance carries the swing of o1 onto its load line, whose 8 um by 4 um load gate and 1 um by 3 um diode gave it a time constant of about 40 ns by hand (about 110 fF on the 2.7 uS of the line diode).
 
-The present cell therefore has smaller loads in stages 1 and 2 (2 um long, 4 um and 1.7 um wide, against 8 um by 4 um and 4 um by 4 um), which cut the capacitance and time constant of the load lines, no grounded capacitors on i2 and i3, which cut the load on o1 and o2, and the diode-connected nfets ad1 and ad2, which bound the swing after an overdrive and halve the gain and the output resistance of stage 2. An earlier version of the present cell without the two diodes shifted by 1.5 LSB at tt after an overdrive, and its step through stage 2 settled with 1 us at ss with -40 C. The smaller loads first raised the supply current to 8.85 uA at ff_cold and 9.44 uA at ff_cold with 3.0 V and 125 C, so the bias resistor gained a ninth segment and the load of stage 2 went from 2.0 um to 1.7 um wide. The spacing rows needed one more step: stage 1 settles with up to 172 ns, so the sample phase has three cycles, which the architecture allows where the release spacing needs it, and the spacings are 1000 ns and 850 ns. Variants tried on the way and not kept, each run as an extracted cell outside the project: an input device of stage 2 as wide as that of stage 1 (comparator-only residual 0.33 LSB at ff with 3.0 V and 125 C), a diode of 0.5 um length in stage 1 (0.21 LSB there), a start-up pull-up of twelve devices (overdrive shift 0.12 LSB at ss with -40 C), pull-up gates on nb (0.18 LSB there), half the current in the driver with a pull-up of eight devices (0.61 LSB there), the same with half the current in the load lines as well (1.2 LSB at tt), and ten resistor segments (0.072 LSB at tt).
+The present cell therefore has smaller loads in stages 1 and 2 (2 um long, 4 um and 1.7 um wide, against 8 um by 4 um and 4 um by 4 um), which cut the capacitance and time constant of the load lines, no grounded capacitors on i2 and i3, which cut the load on o1 and o2, and the diode-connected nfets ad1 and ad2, which bound the swing after an overdrive and halve the gain and the output resistance of stage 2. An earlier version of the present cell without the two diodes shifted by 1.5 LSB at tt after an overdrive, and its step through stage 2 settled with 1 us at ss with -40 C. The smaller loads first raised the supply current to 8.85 uA at ff_cold and 9.44 uA at ff_cold with 3.0 V and 125 C, so the bias resistor gained a ninth segment and the load of stage 2 went from 2.0 um to 1.7 um wide. The spacing rows needed one more step: stage 1 settled with up to 172 ns, so the sample phase has three cycles, which the architecture allows where the release spacing needs it, and the spacings are 1000 ns and 850 ns. Variants tried on the way and not kept, each run as an extracted cell outside the project: an input device of stage 2 as wide as that of stage 1 (comparator-only residual 0.33 LSB at ff with 3.0 V and 125 C), a diode of 0.5 um length in stage 1 (0.21 LSB there), a start-up pull-up of twelve devices (overdrive shift 0.12 LSB at ss with -40 C), pull-up gates on nb (0.18 LSB there), half the current in the driver with a pull-up of eight devices (0.61 LSB there), the same with half the current in the load lines as well (1.2 LSB at tt), and ten resistor segments (0.072 LSB at tt).
 
-The overdrive shift at ss with -40 C (0.056 LSB) and the current at ff with 3.0 V and 125 C (7.84 uA) are the rows closest to their limits. Both moved by more than their margins between cells that differed in the size of one device, so a change of the cell should rerun them. The runs at the crossings of process, supply and temperature that the locked corners do not reach, made outside CI, are reported in "Crossing runs of the comparator".
+At commit 6189b2d every comparator row was met, the overdrive shift at ss with -40 C at 0.056 LSB. The crossing runs then showed 11.6 uA at fs with 3.6 V and -40 C, and its operating point showed the start-up still on at -40 C (see the start-up above). With the sense device widened to 8 um the start-up is off at every corner and the current at that crossing falls to 5.70 uA, but the overdrive shift at ss with -40 C rises to 0.175 LSB, and it misses at all four crossings at -40 C (see the crossing report), so those conditions had been met only with the start-up's current in the bias. With the start-up off, none of these brought it back (each an extracted cell run outside the project, figure at ss with 3.0 V and -40 C): eight resistor segments (0.120 LSB, with 8.73 uA at ff with 3.0 V and 125 C), a stage-2 load of 2.0 um (0.175 LSB), a stage-1 diode of 0.75 um length (0.175 LSB), a stage-1 load of 4.4 um (0.183 LSB), and MIM capacitors of 8 um on nb, on pb or on both (0.176 to 0.183 LSB). The shift is that of the series low, after a d7 trial 64 LSB above the flip, while the series high after a trial below it shifts by 0.081 LSB. The row stands on the pending list with its figure. The current at ff with 3.0 V and 125 C (7.84 uA) and at tt with 3.6 V (7.75 uA) is the closest of the met rows to its limit, and it moved by more than its margin between cells that differed in the size of one device, so a change of the cell should rerun it.
+
+The runs at the crossings of process, supply and temperature that the locked corners do not reach, made outside CI, are reported in "Crossing runs of the comparator".
 
 ## Planted faults
 
 | Fault | Patch | Must fail | Result |
 |---|---|---|---|
-| no_autozero | removes the transmission gate az1, azp1 and its inverter from the schematic and, through the shared device list, from the layout; X is precharged to vdd and never sampled | spec:offset_corners | 56 LSB to 128 LSB over the three corners, where the limit is 0.25 LSB |
+| no_autozero | removes the transmission gate az1, azp1 and its inverter from the schematic and, through the shared device list, from the layout; X is precharged to vdd and never sampled | spec:offset_corners | 96 LSB to 128 LSB over the three corners, where the limit is 0.25 LSB |
 | no_offset_storage | connects the transmission gate from X to the bias node nb instead of to o1, so X is reset to a fixed bias and no longer stores the trip point of stage 1 | spec:offset_corners | 128 LSB at all three corners, because no flip is found |
 
 The trip point of stage 1 lies two gate-source voltages above vss and nb only one, so with X reset to nb stage 1 is cut off and the later stages store a rail level. Both figures come from the faults check of the same run.
