@@ -1,6 +1,6 @@
 # Cost of the comparator benches
 
-The comparator benches find each flip input by bisection, and every trial of a bisection is one transient of 2400 ns (3200 ns for the second bit cycle of the overdrive bench). From commit 55b19b9 on, the sample phase has three cycles instead of two, so each trial is 3200 ns (4000 ns) long; the comparisons below were made with the sample phase of two cycles, and the last two rows of the wall-time table with that of three. Nearly all of the simulation time goes into these trials, so their cost is set by the largest time step of the transient. The benches forced a step of at most 0.2 ns, which gives at least 12000 time points per trial. A step of at most 2 ns cuts a trial from about 3.4 s to 0.4 s on the schematic and from about 4.5 s to 0.8 s on the extracted cell, while the flips move by about 0.001 LSB.
+The comparator benches find each flip input by bisection, and every trial of a bisection is one transient of 2400 ns (3200 ns for the second bit cycle of the overdrive bench). From commit 55b19b9 on, the sample phase has three cycles instead of two, so each trial is 3200 ns (4000 ns) long; the comparisons below were made with the sample phase of two cycles, and the last four rows of the wall-time table with that of three. Nearly all of the simulation time goes into these trials, so their cost is set by the largest time step of the transient. The benches forced a step of at most 0.2 ns, which gives at least 12000 time points per trial. A step of at most 2 ns cuts a trial from about 3.4 s to 0.4 s on the schematic and from about 4.5 s to 0.8 s on the extracted cell, while the flips move by about 0.001 LSB.
 
 ## Changes
 
@@ -45,6 +45,8 @@ The time-constant run of the release bench keeps the 0.2 ns step, because o2 aft
 | the same under `taskset -c 0,1` on a second clean clone | 3996d48 | 479 s (spec 399 s, faults 36 s) |
 | `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone, 8 cores, machine otherwise idle, with the sample phase of three cycles | 6189b2d | 204 s (spec 150 s, faults 20 s) |
 | the same under `taskset -c 0,1` on a second clean clone | 6189b2d | 521 s (spec 450 s, faults 35 s) |
+| `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone, 8 cores, machine otherwise idle, with the start-up rows | 7c03ffb | 189 s (spec 134 s, faults 22 s) |
+| the same under `taskset -c 0,1` on a second clean clone | 7c03ffb | 466 s (spec 401 s, faults 34 s) |
 
 The machine was shared with other workers during the runs before the two clean-clone runs (load 4 to 7 on 8 cores), so those times are upper bounds for an idle machine. The CI run before the change was not run; the estimate from the schematic stands in for it.
 
