@@ -1,6 +1,6 @@
 * phases of the comparator: precharge of x, ordered release, clamp and latch in every bit cycle
 .include timing.inc
-.param trel1={tcycle-300n} trel2={tcycle-300n+gap1} trel3={tcycle-300n+gap1+gap2} tconv={nsample*tcycle}
+.param trel1={tcycle-tlead} trel2={tcycle-tlead+gap1} trel3={tcycle-tlead+gap1+gap2} tconv={nsample*tcycle}
 
 vpre pre_n 0 pwl 0 0 {tpre} 0 {tpre+tedge} {vdd}
 vaz1 az1 0 pwl 0 0 {taz} 0 {taz+tedge} {vdd} {trel1} {vdd} {trel1+tedge} 0
@@ -25,5 +25,5 @@ bprevious out 0 i=1m*(v(out)-v(previous)*(time>{tprevious}))*(time<{tprevious+20
 .csparam t_cycle={tcycle}
 .csparam t_rel1={trel1}
 .csparam t_rel2={trel2}
-.csparam gap1_design={gap1}
-.csparam gap2_design={gap2}
+.csparam t_gap1={gap1}
+.csparam t_gap2={gap2}

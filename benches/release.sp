@@ -21,9 +21,9 @@ bplate plate 0 v=v(probe)*60m*(min(max((time-{trel1+20n})/2n,0),1)-min(max((time
 xdut vdd 0 x pre_n az1 az2 az3 clr lat out comparator
 
 .control
-* the design's spacings, kept in shell variables because the sweep below changes them and each run makes a new plot
-set gap1 = "$&gap1_design"
-set gap2 = "$&gap2_design"
+* the design's spacings, kept in shell variables because the sweep below changes t_gap1 and t_gap2 with them
+set gap1 = "$&t_gap1"
+set gap2 = "$&t_gap2"
 let lsb = @vvref[dc] / 256
 foreach spacing 0 100 50 20 10 5 2 1
   if $spacing > 0

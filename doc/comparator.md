@@ -55,7 +55,7 @@ The figures below are first-order estimates. The simulated figures are in the ne
 | latch and replica offset | 30 mV divided by the gain from X to o3 (30 x 32, about 960), 0.005 LSB | |
 | resolution | 1/16 LSB at VIN is 0.37 mV at X, about 0.35 V at o3 in the linear limit, so the trial is limited by settling, not gain | 1/16 LSB |
 
-The simulated supply current is 6.46 uA at tt in the sign-off run of commit cdfd188 (`signoff run signoff/sar_adc.toml` after `make all`), 8 % above the estimate. The operating point of the schematic in auto-zero, from `signoff sim signoff/sar_adc.toml op --corner tt,ss_hot,ff_cold --schematic --samples 0` at commit cdfd188, gives stage currents of 1.18 uA and 1.00 uA at tt, a share of the diode of 0.6 % in stage 1 (0.2 % to 1.6 % over the three corners) and 4.8 % in stage 2 (4.4 % to 5.0 %), and a gain of stage 2 of 10.5 at tt (9.9 to 11.4), against 23 without the diode's gm and the estimate of 11. In stage 1 the diode's gm is a small part of the output conductance at balance; it serves to bound o1 after a trial far below balance. The settling of stage 1 in the release bench of the sign-off run is 95 ns at tt, 1.6 times the estimate, which leaves out the load line, on which o1 acts through the gate-drain capacitance of ap1.
+The simulated supply current is 6.46 uA at tt in the sign-off run of commit cdfd188 (`signoff run signoff/sar_adc.toml` after `make all`), 8 % above the estimate. The operating point of the schematic in auto-zero, from `signoff sim signoff/sar_adc.toml op --corner tt,ss_hot,ff_cold --schematic --samples 0` at commit cdfd188, gives stage currents of 1.18 uA and 1.00 uA at tt, a share of the diode of 0.6 % in stage 1 (0.2 % to 1.6 % over the three corners) and 4.8 % in stage 2 (4.4 % to 5.0 %), and a gain of stage 2 of 10.5 at tt (9.9 to 11.4), against 23 without the diode's gm and the estimate of 11. In stage 1 the diode's gm is a small part of the output conductance at balance; it serves to bound o1 after a trial far below balance, and without it (ad1 alone removed, an extracted cell run outside the project at commit cdfd188) the shift after an overdrive is 0.93 LSB at tt and the comparator-only residual 0.32 LSB at ff_cold with 3.0 V and 125 C. The settling of stage 1 in the release bench of the sign-off run is 95 ns at tt, 1.6 times the estimate, which leaves out the load line, on which o1 acts through the gate-drain capacitance of ap1.
 
 The X-referred size of one LSB is VREF/256 times C1 over the total capacitance at X, 5.86 mV for the drawn ratio of one half. The hold bench measures it in the same run as one step of the LSB plate.
 
@@ -129,7 +129,7 @@ The comparator of commit 44f99cf missed comparator_overdrive after extraction (0
 
 - The shift has the sign of the overdrive (0.21 LSB one way after a d7 trial 64 LSB above, 0.22 LSB the other way after one 64 LSB below), and a second trial with the plates unchanged repeats the flip of the first to within 0.001 LSB, so the shift is a memory of the overdrive and not a drift between the trials.
 - With every extracted capacitor removed the shift is 0.009 LSB, with the coupling capacitors removed and the grounded ones kept 0.049 LSB, and with only the couplings of o1, o2, o3 and s1 removed 0.070 LSB. The extracted capacitance on the stage outputs made stage 1 and the step through stage 2 settle with 119 ns and 129 ns at tt (stage 1 with 168 ns at ss with -40 C), against 79 ns and 73 ns at tt on the schematic, so that the stages had not recovered from the overdrive within the 700 ns before the next latch.
-- An ideal 1 nF on each load line brought the shift to 0.055 LSB at tt. The load's gate-drain capacitance carries the swing of o1 onto its load line, whose 8 um by 4 um load gate and 1 um by 3 um diode gave it a time constant of about 40 ns by hand (about 110 fF on the 2.7 uS of the line diode).
+- An ideal 1 nF on each load line brought the shift to 0.055 LSB at tt. The load's gate-drain capacitance carries the swing of o1 onto its load line, whose 8 um by 4 um load gate and 1 um by 3 um diode give it a first-order time constant of about 40 ns (about 110 fF on the 2.7 uS of the line diode).
 
 The present cell therefore has smaller loads in stages 1 and 2 (2 um long, 4 um and 1.7 um wide, against 8 um by 4 um and 4 um by 4 um), which cut the capacitance and time constant of the load lines, no grounded capacitors on i2 and i3, which cut the load on o1 and o2, and the diode-connected nfets ad1 and ad2, which bound the swing after an overdrive and halve the gain and the output resistance of stage 2. An earlier version of the present cell without the two diodes shifted by 1.5 LSB at tt after an overdrive, and its step through stage 2 settled with 1 us at ss with -40 C. The smaller loads first raised the supply current to 8.85 uA at ff_cold and 9.44 uA at ff_cold with 3.0 V and 125 C, so the bias resistor gained a ninth segment and the load of stage 2 went from 2.0 um to 1.7 um wide. The spacing rows needed one more step: stage 1 settled with up to 172 ns, so the sample phase has three cycles, which the architecture allows where the release spacing needs it, and the spacings are 1000 ns and 850 ns. Variants tried on the way and not kept, each run as an extracted cell outside the project: an input device of stage 2 as wide as that of stage 1 (comparator-only residual 0.33 LSB at ff with 3.0 V and 125 C), a diode of 0.5 um length in stage 1 (0.21 LSB there), a start-up pull-up of twelve devices (overdrive shift 0.12 LSB at ss with -40 C), pull-up gates on nb (0.18 LSB there), half the current in the driver with a pull-up of eight devices (0.61 LSB there), the same with half the current in the load lines as well (1.2 LSB at tt), and ten resistor segments (0.072 LSB at tt).
 
