@@ -125,6 +125,8 @@ The time constants behind comparator_spacing come from small steps of x through 
 
 ### How the overdrive and spacing rows were met
 
+The runs named below as outside the project were made with `signoff sim signoff/sar_adc.toml BENCH --corner C --at vdd=V --at temp=T --samples 0` (or `runs/crossings.toml` for the crossings) on uncommitted copies of the project with one size or device changed from the commit named, and with ngspice directly on the extracted netlist of a sign-off run for the capacitance and timing probes; none of these copies was committed, so their figures name the commit that each copy started from.
+
 The comparator of commit 44f99cf missed comparator_overdrive after extraction (0.220 LSB at tt, up to 0.453 LSB at ss with -40 C) and comparator_spacing (3.09 to 4.52), while its schematic shifted by only 0.008 LSB after an overdrive. Runs of its extracted netlist outside the project, at tt and with the overdrive bench's series, found:
 
 - The shift has the sign of the overdrive (0.21 LSB one way after a d7 trial 64 LSB above, 0.22 LSB the other way after one 64 LSB below), and a second trial with the plates unchanged repeats the flip of the first to within 0.001 LSB, so the shift is a memory of the overdrive and not a drift between the trials.
