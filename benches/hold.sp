@@ -1,6 +1,6 @@
 * charge held on x across eight bit cycles of the comparator
 .include input_array.spice
-.param vref=3.0 tcycle=800n
+.param vref=3.0 tcycle={tconvert/(nsample+8)}
 .include phases.inc
 
 vsup vdd 0 {vdd}

@@ -1,6 +1,6 @@
 * shift of the comparator's flip at mid-scale between a previous decision of 0 and of 1
 .include input_array.spice
-.param vref=3.0 tcycle=800n
+.param vref=3.0 tcycle={tconvert/(nsample+8)}
 .include phases.inc
 
 vsup vdd 0 {vdd}

@@ -1,6 +1,6 @@
 * offset of the auto-zeroed comparator against an input array of kit MIM units
 .include input_array.spice
-.param vref=3.0 tcycle=800n
+.param vref=3.0 tcycle={tconvert/(nsample+8)}
 .include phases.inc
 
 vsup vdd 0 {vdd}

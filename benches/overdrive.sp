@@ -1,6 +1,6 @@
 * fine decision of the comparator straight after a first trial 64 LSB to the other side, against one with no overdrive before it
 .include input_array.spice
-.param vref=3.0 tcycle=800n
+.param vref=3.0 tcycle={tconvert/(nsample+8)}
 .include phases.inc
 
 vsup vdd 0 {vdd}

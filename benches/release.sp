@@ -1,6 +1,6 @@
 * comparator-only residual against the spacing of the stage releases, and the time constants of the released stages
 .include input_array.spice
-.param vref=3.0 tcycle=800n
+.param vref=3.0 tcycle={tconvert/(nsample+8)}
 .include phases.inc
 
 vsup vdd 0 {vdd}

@@ -1,6 +1,6 @@
 * lowest and highest x of the comparator during a first trial at full-scale and at zero input
 .include input_array.spice
-.param vref=3.0 tcycle=800n
+.param vref=3.0 tcycle={tconvert/(nsample+8)}
 .include phases.inc
 
 vsup vdd 0 {vdd}

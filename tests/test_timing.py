@@ -1,0 +1,58 @@
+import re
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+SCALE = {"n": 1e-9, "u": 1e-6}
+# the decks that test the comparator's bit trial and release, which must run at the converter's timing
+TRIAL_BENCHES = ("hold", "memory", "offset", "overdrive", "release", "xrange")
+
+
+def params(text):
+    found = {}
+    for line in text.splitlines():
+        if line.lower().startswith(".param"):
+            for name, value in re.findall(r"(\w+)=(\{[^}]*\}|\S+)", line[len(".param"):]):
+                found[name] = value
+    return found
+
+
+def number(value):
+    match = re.fullmatch(r"([0-9.]+)([nu]?)", value)
+    if not match:
+        raise ValueError(f"not a plain number: {value}")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+@pytest.fixture(scope="module")
+def timing():
+    return params((BENCHES / "timing.inc").read_text())
+
+
+def test_a_conversion_takes_the_time_of_125_ks(timing):
+    # the Timing section closes the timing at 125 kS/s, so a conversion of nsample + 8 cycles takes 8 us
+    assert number(timing["tconvert"]) == pytest.approx(8e-6)
+
+
+@pytest.mark.parametrize("bench", TRIAL_BENCHES)
+def test_each_trial_bench_divides_the_conversion_into_its_cycles(bench):
+    found = params((BENCHES / f"{bench}.sp").read_text())
+    assert found["tcycle"].replace(" ", "") == "{tconvert/(nsample+8)}"
+
+
+def test_the_releases_end_before_the_first_trial(timing):
+    cycle = number(timing["tconvert"]) / (int(timing["nsample"]) + 8)
+    last_release = cycle - number(timing["tlead"]) + number(timing["gap1"]) + number(timing["gap2"])
+    assert last_release < int(timing["nsample"]) * cycle
+
+
+def test_the_latch_falls_inside_the_cycle(timing):
+    assert timing["tlatch"].replace(" ", "") == "{tcycle-tresolve}"
+    assert number(timing["wlat"]) < number(timing["tresolve"])
+
+
+def test_a_literal_cycle_is_refused():
+    with pytest.raises(ValueError):
+        number("{tcycle-tresolve}")
