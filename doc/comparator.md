@@ -27,17 +27,19 @@ Before stage 1 is closed, a pfet precharges X to vdd. Stage 1 then pulls X down 
 
 ## Phases
 
-The benches use a cycle of 800 ns with a sample phase of three cycles, so that a conversion takes eleven cycles (8.8 us). The architecture adds sample cycles where the release spacing needs them; the third cycle gives stage 1 a spacing of 1000 ns and stage 2 one of 850 ns, five time constants of the slowest corner with margin. The current bench runs the same eleven cycles in 10 us (100 kS/s). The timing is defined once, in benches/timing.inc, and benches/phases.inc derives every instant from it and hands the instants that the measurements need to the control sections. Times are from the start of the conversion.
+The benches run a conversion in 8 us, the 125 kS/s at which the Timing section of the architecture closes the timing, with a sample phase of three cycles, so that a conversion takes eleven cycles and a bit cycle lasts 727 ns. The architecture adds sample cycles where the release spacing needs them; the third cycle gives stage 1 a spacing of 900 ns and stage 2 one of 780 ns, more than five time constants at the slowest corner (6.1 at ss with 3.0 V and -40 C). The latch is strobed 100 ns before the end of each bit cycle, which leaves the latch and the register that stores its decision that time before the next trial. The current bench runs the same eleven cycles in 10 us (100 kS/s), as its row asks. The timing is defined once, in benches/timing.inc, where each bench's bit cycle is the conversion time over the number of cycles; benches/phases.inc derives every instant from it and hands the instants that the measurements need to the control sections, and tests/test_timing.py holds the conversion time to 125 kS/s and the last release before the first trial. Times are from the start of the conversion.
+
+Until commit c6cf57c the benches ran a bit cycle of 800 ns with the same eleven cycles, 8.8 us per conversion or 114 kS/s, below the rate at which the timing must close. At 727 ns the overdrive shift rises from 0.048 to 0.072 LSB at tt (section Simulated figures). The sample phase also misses a condition of the Timing section: at ss with 3.0 V and -40 C stage 1 has not settled in unity feedback when az1 opens, 377 ns after the precharge ends, because it settles there with a time constant of about 195 ns (section Why the overdrive shift at -40 C is out of reach). X then holds a level some 13 mV above the trip point. The later stages store the level that stage 1 drives from it, so the offset rows are met, but stage 1 works 0.3 V below its auto-zero level during the trials. This is listed as miss:comparator_autozero_settling.
 
 | Phase | Time |
 |---|---|
 | pre_n low | 0 to 40 ns |
-| az1 high | 50 ns to 500 ns |
-| az2 high | 0 to 1500 ns |
-| az3 high | 0 to 2350 ns |
-| trial starts (C1 to VSS, d7 to VREF) | 2400 ns |
+| az1 high | 50 ns to 427 ns |
+| az2 high | 0 to 1327 ns |
+| az3 high | 0 to 2107 ns |
+| trial starts (C1 to VSS, d7 to VREF) | 2182 ns |
 | clr high | first 100 ns of every bit cycle |
-| lat high | 700 ns to 780 ns of every bit cycle |
+| lat high | 627 ns to 707 ns of every bit cycle |
 
 ## Hand calculation
 
@@ -49,7 +51,7 @@ The figures below are first-order estimates. The simulated figures are in the ne
 | supply current | 6.0 uA: bias core 0.58, three line mirrors 0.87, stage 1 1.74 (a load of six times the W/L of its line diode), stage 2 0.99 (3.4 times), stage 3 0.58, replica 0.15, latch driver 0.58, start-up pull-up 0.3, precharge of 1.27 pF by 1.5 V at 100 kHz 0.19 | 8 uA |
 | stage gain | about 16 for stage 1, whose diode in the source halves its transconductance; about 11 for stage 2, a gm of 16 uS at 1 uA against 0.7 uS of drain conductance (an Early voltage of about 2 V on each device) and 0.8 uS from ad2, taking its share of the current (5 %) from the operating point below; about 32 for stage 3 | |
 | attenuation of a coupling | 0.43 into i2 and 0.40 into i3: cc of 19.8 fF against the next input's gate (4 fF for an2, 2 fF for an3), its gate-drain capacitance multiplied by the stage gain (1.2 fF times 11, 0.6 fF times 32) and about 9 fF of wiring | |
-| open-loop time constant of stage 1 | about 58 ns: 1.7 MΩ (twice the 3.4 MΩ of the input device, whose source diode doubles it, in parallel with the load) on about 34 fF (cc1 in series with i2, 11 fF; the drains and the switch, 10 fF; 13 fF of wiring) | 200 ns for gap1 (1000 ns), 170 ns for gap2 (850 ns) |
+| open-loop time constant of stage 1 | about 58 ns: 1.7 MΩ (twice the 3.4 MΩ of the input device, whose source diode doubles it, in parallel with the load) on about 34 fF (cc1 in series with i2, 11 fF; the drains and the switch, 10 fF; 13 fF of wiring) | 180 ns for gap1 (900 ns), 156 ns for gap2 (780 ns) |
 | injection of az1 on X | 0.7 mV: half of 1.2 fC of channel charge plus 0.3 fC of overlap on 1.27 pF, 0.12 LSB referred to VIN, stored by stage 2 | |
 | injection of az3 on i3 | about 20 mV on 42 fF without the dummy; divided by the gains and attenuations of stages 1 and 2 (16 x 0.43 x 11 x 0.40 = 30), 0.7 mV at X or 0.12 LSB, which is why stage 3 has a dummy switch | 0.1 LSB |
 | latch and replica offset | 30 mV divided by the gain from X to o3 (30 x 32, about 960), 0.005 LSB | |
@@ -101,29 +103,29 @@ Most of the capacitance of i2 and i3 is to vss, through the shields, and most of
 
 ## Simulated figures
 
-All figures are from the extracted comparator, from `signoff run signoff/sar_adc.toml` after `make all` at commit cdfd188. The rows with samples are judged on 20 mismatch samples at tt, the others at the three corners without mismatch, and each row named after a condition (tt_3v6, ff_hot, ss_cold) at its one corner with the supply and temperature given in its configuration. The figures per corner come from the same run's bench logs. Every comparator row is met except comparator_overdrive_ss_cold, which stands on the pending list with its figure.
+All figures are from the extracted comparator, from `signoff run signoff/sar_adc.toml` after `make all` at commit 18f9812, with the benches at 125 kS/s (section Phases). The rows with samples are judged on 20 mismatch samples at tt, the others at the three corners without mismatch, and each row named after a condition (tt_3v6, ff_hot, ss_cold) at its one corner with the supply and temperature given in its configuration. The figures per corner come from the same run's bench logs. Every comparator row is met except the three overdrive rows comparator_overdrive, comparator_overdrive_tt_3v6 and comparator_overdrive_ss_cold, which stand on the pending list with their figures. Where a figure differs from that of commit cdfd188, whose benches ran a bit cycle of 800 ns, the earlier figure follows in brackets.
 
 | Row | Limit | tt | ss_hot | ff_cold | At the supply and temperature ends |
 |---|---|---|---|---|---|
 | offset, worst of 20 samples at tt | 0.25 LSB | 0.164 | | | |
 | offset_corners | 0.25 LSB | 0.039 | 0.039 | 0.055 | 0.039 at tt and 3.6 V, 0.086 at ff_cold with 3.0 V and 125 C, 0.023 at ss_hot with -40 C |
 | comparator_residual, worst of 20 samples at tt | 0.1 LSB | 0.072 | | | |
-| comparator_residual_corners | 0.1 LSB | 0.004 | 0.015 | 0.010 | 0.004 at tt and 3.6 V, 0.057 at ff_cold with 3.0 V and 125 C |
-| comparator_memory | 1/16 LSB | 0.008 | 0 | 0.008 | |
-| comparator_x_range | at least 0 V | 0.82 | 0.67 | 0.90 | |
-| comparator_release | 0.1 LSB | 0.033 | 0.039 | 0.043 | 0.074 at ff_cold with 3.0 V and 125 C |
-| comparator_spacing | at least 5 | 10.5 | 8.26 | 10.6 | 6.28 at ss_hot with -40 C |
-| comparator_overdrive | 1/16 LSB | 0.048 | 0.032 | 0.039 | 0.048 at tt and 3.6 V, 0.021 at ff_cold with 3.0 V and 125 C, 0.175 at ss_hot with -40 C (missed) |
-| comparator_hold | 1/16 LSB | 0.007 | 0.003 | 0.008 | |
-| comparator_current | 8 uA | 6.46 | 6.18 | 5.70 | 7.75 at tt and 3.6 V, 7.84 at ff_cold with 3.0 V and 125 C |
+| comparator_residual_corners | 0.1 LSB | 0.001 (0.004) | 0.015 | 0.010 | 0.001 (0.004) at tt and 3.6 V, 0.057 at ff_cold with 3.0 V and 125 C |
+| comparator_memory | 1/16 LSB | 0.008 | 0 | 0 (0.008) | |
+| comparator_x_range | at least 0 V | 0.82 | 0.68 (0.67) | 0.90 | |
+| comparator_release | 0.1 LSB | 0.035 (0.033) | 0.041 (0.039) | 0.047 (0.043) | 0.076 (0.074) at ff_cold with 3.0 V and 125 C |
+| comparator_spacing | at least 5 | 10.1 (10.5) | 10.3 (8.26) | 9.73 (10.6) | 6.07 (6.28) at ss_hot with -40 C |
+| comparator_overdrive | 1/16 LSB | 0.072 (0.048), missed | 0.047 (0.032) | 0.072 (0.039), missed | 0.079 (0.048) at tt and 3.6 V, missed; 0.022 (0.021) at ff_cold with 3.0 V and 125 C; 0.222 (0.175) at ss_hot with -40 C, missed |
+| comparator_hold | 1/16 LSB | 0.005 (0.007) | 0.002 (0.003) | 0.005 (0.008) | |
+| comparator_current | 8 uA | 6.46 | 6.18 | 5.70 | 7.73 (7.75) at tt and 3.6 V, 7.84 at ff_cold with 3.0 V and 125 C |
 | comparator_startup | at least 1 uA | 5.47 | 6.24 | 5.00 | |
 | comparator_startup_off | at least 0.3 V | 0.78 | 0.69 | 0.83 | 0.88 at ss_hot with -40 C |
 
 The auto-zero level of x is 1.56 V at tt, 1.41 V at ss_hot and 1.63 V at ff_cold (xrel of the hold bench). The residue of one LSB at x is 5.28 mV at tt in the hold bench, against 5.86 mV for the drawn ratio, so the parasitic capacitance at x is about 11 % of the array.
 
-The time constants behind comparator_spacing come from small steps of x through the lsb plate 20 ns after the release of each stage, sampled 60 ns, 120 ns and 180 ns after the step. Stage 1 settles with 95 ns at tt, 121 ns at ss_hot, 94 ns at ff_cold and 159 ns at ss_hot with -40 C, and the step through stages 1 and 2 with 78 ns, 65 ns, 80 ns and 109 ns. The slowest, stage 1 at ss with 3.0 V and -40 C, still leaves 6.3 time constants in the spacing of 1000 ns.
+The time constants behind comparator_spacing come from small steps of x through the lsb plate 20 ns after the release of each stage, sampled 60 ns, 120 ns and 180 ns after the step. Stage 1 settles with 73 ns at tt, 88 ns at ss_hot, 92 ns at ff_cold and 148 ns at ss_hot with -40 C, and the step through stages 1 and 2 with 77 ns, 62 ns, 80 ns and 101 ns. The slowest, stage 1 at ss with 3.0 V and -40 C, still leaves 6.1 time constants in the spacing of 900 ns. With az1 open 427 ns after the start of the conversion, stage 1 is released before it has settled in unity feedback at that corner (see the next section), so the level that it holds when the step comes differs from that of the earlier timing, and the time constants differ with it (95 ns, 121 ns, 94 ns and 159 ns for stage 1 at the 800 ns of commit cdfd188).
 
-### How the overdrive and spacing rows were met
+### Earlier work on the overdrive and spacing rows
 
 The runs named below as outside the project were made with `signoff sim signoff/sar_adc.toml BENCH --corner C --at vdd=V --at temp=T --samples 0` (or `runs/crossings.toml` for the crossings) on uncommitted copies of the project with one size or device changed from the commit named, and with ngspice directly on the extracted netlist of a sign-off run for the capacitance and timing probes; none of these copies was committed, so their figures name the commit that each copy started from.
 
@@ -133,9 +135,52 @@ The comparator of commit 44f99cf missed comparator_overdrive after extraction (0
 - With every extracted capacitor removed the shift is 0.009 LSB, with the coupling capacitors removed and the grounded ones kept 0.049 LSB, and with only the couplings of o1, o2, o3 and s1 removed 0.070 LSB. The extracted capacitance on the stage outputs made stage 1 and the step through stage 2 settle with 119 ns and 129 ns at tt (stage 1 with 168 ns at ss with -40 C), against 79 ns and 73 ns at tt on the schematic, so that the stages had not recovered from the overdrive within the 700 ns before the next latch.
 - An ideal 1 nF on each load line brought the shift to 0.055 LSB at tt. The load's gate-drain capacitance carries the swing of o1 onto its load line, whose 8 um by 4 um load gate and 1 um by 3 um diode give it a first-order time constant of about 40 ns (about 110 fF on the 2.7 uS of the line diode).
 
-The present cell therefore has smaller loads in stages 1 and 2 (2 um long, 4 um and 1.7 um wide, against 8 um by 4 um and 4 um by 4 um), which cut the capacitance and time constant of the load lines, no grounded capacitors on i2 and i3, which cut the load on o1 and o2, and the diode-connected nfets ad1 and ad2, which bound the swing after an overdrive and halve the gain and the output resistance of stage 2. An earlier version of the present cell without the two diodes shifted by 1.5 LSB at tt after an overdrive, and its step through stage 2 settled with 1 us at ss with -40 C. The smaller loads first raised the supply current to 8.85 uA at ff_cold and 9.44 uA at ff_cold with 3.0 V and 125 C, so the bias resistor gained a ninth segment and the load of stage 2 went from 2.0 um to 1.7 um wide. The spacing rows needed one more step: stage 1 settled with up to 172 ns, so the sample phase has three cycles, which the architecture allows where the release spacing needs it, and the spacings are 1000 ns and 850 ns. Variants tried on the way and not kept, each run as an extracted cell outside the project: an input device of stage 2 as wide as that of stage 1 (comparator-only residual 0.33 LSB at ff with 3.0 V and 125 C), a diode of 0.5 um length in stage 1 (0.21 LSB there), a start-up pull-up of twelve devices (overdrive shift 0.12 LSB at ss with -40 C), pull-up gates on nb (0.18 LSB there), half the current in the driver with a pull-up of eight devices (0.61 LSB there), the same with half the current in the load lines as well (1.2 LSB at tt), and ten resistor segments (0.072 LSB at tt).
+The present cell therefore has smaller loads in stages 1 and 2 (2 um long, 4 um and 1.7 um wide, against 8 um by 4 um and 4 um by 4 um), which cut the capacitance and time constant of the load lines, no grounded capacitors on i2 and i3, which cut the load on o1 and o2, and the diode-connected nfets ad1 and ad2, which bound the swing after an overdrive and halve the gain and the output resistance of stage 2. An earlier version of the present cell without the two diodes shifted by 1.5 LSB at tt after an overdrive, and its step through stage 2 settled with 1 us at ss with -40 C. The smaller loads first raised the supply current to 8.85 uA at ff_cold and 9.44 uA at ff_cold with 3.0 V and 125 C, so the bias resistor gained a ninth segment and the load of stage 2 went from 2.0 um to 1.7 um wide. The spacing rows needed one more step: stage 1 settled with up to 172 ns, so the sample phase has three cycles, which the architecture allows where the release spacing needs it, and the spacings were 1000 ns and 850 ns at the 800 ns bit cycle (900 ns and 780 ns now, section Phases). Variants tried on the way and not kept, each run as an extracted cell outside the project: an input device of stage 2 as wide as that of stage 1 (comparator-only residual 0.33 LSB at ff with 3.0 V and 125 C), a diode of 0.5 um length in stage 1 (0.21 LSB there), a start-up pull-up of twelve devices (overdrive shift 0.12 LSB at ss with -40 C), pull-up gates on nb (0.18 LSB there), half the current in the driver with a pull-up of eight devices (0.61 LSB there), the same with half the current in the load lines as well (1.2 LSB at tt), and ten resistor segments (0.072 LSB at tt).
 
 At commit 6189b2d every comparator row was met, the overdrive shift at ss with -40 C at 0.056 LSB. The crossing runs then showed 11.6 uA at fs with 3.6 V and -40 C, and its operating point showed the start-up still on at -40 C (see the start-up above). With the sense device widened to 8 um the start-up is off at every corner and the current at that crossing falls to 5.70 uA, but the overdrive shift at ss with -40 C rises to 0.175 LSB, and it misses at all four crossings at -40 C (see the crossing report), so those conditions had been met only with the start-up's current in the bias. With the start-up off, none of these brought it back (each an extracted cell run outside the project, figure at ss with 3.0 V and -40 C): eight resistor segments (0.120 LSB, with 8.73 uA at ff with 3.0 V and 125 C), a stage-2 load of 2.0 um (0.175 LSB), a stage-1 diode of 0.75 um length (0.175 LSB), a stage-1 load of 4.4 um (0.183 LSB), and MIM capacitors of 8 um on nb, on pb or on both (0.176 to 0.183 LSB). The shift is that of the series low, after a d7 trial 64 LSB above the flip, while the series high after a trial below it shifts by 0.081 LSB. The row stands on the pending list with its figure. The current at ff with 3.0 V and 125 C (7.84 uA) and at tt with 3.6 V (7.75 uA) is the closest of the met rows to its limit, and it moved by more than its margin between cells that differed in the size of one device, so a change of the cell should rerun it.
+
+### Why the overdrive shift at -40 C is out of reach
+
+These runs used the overdrive deck and the extracted netlist of `signoff run signoff/sar_adc.toml` at commit c6cf57c, at ss with 3.0 V and -40 C and the 800 ns bit cycle of that commit, run with `ngspice -b` outside the project. The control section was replaced by a bisection of the decision at the latch of the second trial in eleven steps, and by prints of node voltages and device currents every 50 ns. Where a device is named as changed, it was changed in the extracted netlist, so the wiring is that of commit c6cf57c throughout. One LSB of VIN moved X by 5.34 mV at this corner.
+
+- The flip lies at X = 1.84877 V after a first trial at the flip, and at 1.84879 V one cycle later with the plates unchanged, so nothing drifts. After a d7 trial 64 LSB below the flip (series high) it lies 0.45 mV higher (0.084 LSB), and after one 64 LSB above (series low) 1.09 mV lower (0.204 LSB). The bench's own bisection of nine steps reads 0.175 LSB at the same commit.
+- In the series low at the flip, o1 starts at 0.83 V, where the input device an1 is in triode with o1 next to s1, and returns to its trial level of 1.55 V through 1.04 V, 1.22 V, 1.34 V and 1.41 V at 50 ns steps. That is an exponential with about 115 ns. o2 stays at its upper bound of 1.03 V for 200 ns, and o3 stays at 0.006 V until 400 ns and crosses vr (0.89 V) at about 525 ns. r then falls from 3.0 V at about 13 mV/ns, slewed by the 0.1 uA of the sink dk, and stands at 1.43 V at the latch instant. The decision is a race between r and the strobe.
+- With X held by an ideal source from 5 ns into the trial, o1 returns along the same curve, so the slow part is the stage and not X.
+  - The current of an1 rises from 0.48 uA to 0.65 uA while o1 rises from 1.04 V to 1.55 V, against the 0.64 uA to 0.65 uA of the load ap1. The short-channel output conductance of the 0.5 um input device, about 0.33 uS, is therefore what pulls o1 back.
+  - The diode ad1 carries 2 pA at the trial level and adds nothing there. After az1 opens, o1 lies 0.3 V below X: at this corner stage 1 settles in unity feedback with a time constant of about 195 ns (X fell from 1.8588 V at 400 ns to 1.8504 V at 495 ns), and when az1 opens 450 ns after the precharge X is still 13 mV above the 1.837 V at which it settles when az1 stays closed for 1550 ns (the last row of the table below).
+  - The load line pa1 rises by 4.3 mV when o1 starts to move and then follows the slope of o1. The load's gate-drain capacitance is thus multiplied by the ratio of the load's gm to that of the line diode, which gives about 46 fF at o1 and 140 ns with 0.33 uS.
+  - The shift falls with the latch instant at about that rate. Moving the strobe in the deck alone gives 2.19 mV at 600 ns, 1.09 mV at 700 ns and 0.74 mV at 760 ns, a decay of about 145 ns.
+- A load three times as wide draws 1.53 uA (2.3 times), but the net conductance at o1 is still 0.30 uS: an1 gives 0.55 uS, and ap1 takes back 0.25 uS as its current rises with the recovering line, which now jumps by 10 mV. o1 returns with the same 115 ns to 125 ns. More current through a wider load therefore does not speed the stage, because the Miller term of the load grows with it.
+
+Attempts, each a change of the extracted netlist. Figures are the shifts of the series high and low in LSB, against 0.084 and 0.204 for the unchanged cell in the same runs.
+
+| Change | high | low | Cost |
+|---|---|---|---|
+| followers from vdd with their gates on x, i2 and i3, which bound o1, o2 and o3 from below | 0.096 | 0.185 | none |
+| clamps of o1, o2 and o3 to replicas of their balance levels while clr is high | 0.028 | 0.352 | o1 lies 0.3 V below its replica's level in the trials (see above) |
+| sink dk three times wider | 0.084 | 0.120 | 0.29 uA at tt |
+| dk and the driver's tail three times wider | 0.073 | 0.097 | 0.87 uA at tt |
+| dk and the tail six times wider | 0.073 | 0.084 | 2.2 uA at tt |
+| dk as an nfet with its gate on m, so that ds and dk form an inverter | 0.105 | 0.088 | no sink current (0.15 uA at tt), but current through both devices while m passes the inverter's threshold |
+| the same with dk as long and wide as now | 0.170 | 0.103 | as above |
+| six times the driver with the stage-1 load twice as wide | 0.034 | 0.071 | about 5 uA at ff with 3.0 V and 125 C (3.1 uA for the driver, 1.9 uA for the load), where the cell draws 7.84 of its 8 uA |
+| the same with the stage-2 load twice as wide as well | 0.034 | 0.069 | about 6.5 uA there |
+| six times the driver with the stage-1 load three times as wide | 0.024 | 0.067 | about 7 uA there |
+| six times the driver, twice the stage-1 load and the followers | 0.039 | 0.066 | about 5 uA there |
+| the stage-2 diode ad2 twice as wide | 0.084 | 0.204 | none |
+| stage 1 settled in unity feedback before its release (a sample phase of five cycles, az1 open at 1600 ns) | 0.047 | 0.371 | two more cycles per conversion |
+
+Variants built as whole cells, laid out, extracted and run with `signoff sim` on uncommitted copies of commit c6cf57c. All ran at the 800 ns bit cycle except the wider driver, which ran at 125 kS/s, and each figure is that of the bench:
+
+- ad1 twice as wide: 0.199 LSB.
+- ad1 4 um wide and 0.5 um long: 0.245 LSB, and an offset of 0.21 LSB at tt.
+- A stage-1 load twice as wide: 0.207 LSB, and 9.78 uA at ff with 3.0 V and 125 C.
+- An input device of half the width: 1.20 LSB.
+- Unit-device load mirrors (line diodes of 1 um by 2 um, loads of four and three such units, because the kit's models bin 1 um and 4 um devices apart): 0.263 LSB. The step through stage 2 then settled with 291 ns, which gives a spacing ratio of 2.9.
+- The driver's tail and sink three times wider through the layout: 0.83 LSB.
+- The inverter driver through the layout: 0.83 LSB. Each of the last two changed the floorplan, which in the inverter variant coupled o2 onto o1 by 1.82 fF (0.10 fF in the present cell) and o3 onto i2 by 0.47 fF (none now).
+
+At the 800 ns bit cycle the closest attempts reach 0.066 LSB to 0.071 LSB in these runs (against 0.204 LSB unchanged) and need 5 uA to 7 uA more at ff with 3.0 V and 125 C. At the 727 ns bit cycle of 125 kS/s the shift of the present cell is 0.222 LSB. Within the present topology and the 8 uA budget the row is therefore out of reach. What it needs is a stage 1 whose output conductance at the trial level is set by a device ratio, or a first stage whose outputs a switch on clr shorts at the start of each bit cycle (a differential stage with a dummy input, as the Cells section of the architecture suggests), in either case with the loads cascoded so that no output swing reaches a load line. A bias whose current does not fall with temperature would also help: the beta-multiplier gives 0.209 uA at ss with -40 C, 0.290 uA at tt and 0.410 uA at ff with 3.0 V and 125 C, from `signoff sim runs/crossings.toml op --schematic`. Such a change is a new comparator and goes through a design review first.
 
 The runs at the crossings of process, supply and temperature that the locked corners do not reach, made outside CI, are reported in "Crossing runs of the comparator".
 
