@@ -14,7 +14,7 @@ xarray x c1 d7 0 0 0 0 plate 0 input_array
 
 * small steps of x through the lsb plate, 20 ns after the release of stages 1 and 2, for their time constants,
 * each sampled tprobe, 2 tprobe and 3 tprobe after its step
-.param tprobe=60n
+.param tprobe=40n
 .csparam t_probe={tprobe}
 vprobe probe 0 0
 bplate plate 0 v=v(probe)*60m*(min(max((time-{trel1+20n})/2n,0),1)-min(max((time-{trel2+20n})/2n,0),1))

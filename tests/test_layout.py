@@ -199,13 +199,30 @@ def test_tracks_keep_clear_of_the_capacitor_plates(floor):
 
 
 # the cell misses its area goal, so this case is listed on the pending list as miss:comparator_area
-@pytest.mark.xfail(strict=True, reason="miss:comparator_area, 4127 um2 against the goal of 4000 um2")
+@pytest.mark.xfail(strict=True, reason="miss:comparator_area, 4354 um2 against the goal of 4000 um2")
 def test_area_is_within_the_budget(floor):
     assert floor.area <= 4000
 
 
 def test_area_does_not_grow(floor):
     assert floor.area <= 4400
+
+
+def test_floorplan_takes_the_fewest_signal_trunks(cell, floor):
+    # among the candidates that keep every quiet net off the trunks and within the aspect limit, none has
+    # fewer signal nets on trunks than the one taken
+    supplies = {cell.hints["substrate"], cell.hints["well"], cell.hints["shield"]}
+
+    def trunked(plan):
+        return sum(1 for net in plan.trunks if net not in supplies)
+
+    prints = layout.footprints(cell)
+    widest = max(fp.outline[2] - fp.outline[0] for fp in prints)
+    fewest = min(trunked(layout.plan(cell, width, share))
+                 for width in range(widest, layout.MAX_ASPECT * widest + 1, 4 * layout.WIDTH_STEP)
+                 for share in (True, False))
+    assert trunked(floor) <= fewest
+    assert trunked(floor) < 8
 
 
 def test_quiet_nets_ride_no_trunk(cell, floor):

@@ -137,3 +137,42 @@ def test_resistor_and_capacitor_are_never_split():
     cell.add("r0", "res", "a b vss", {"w": 5.73, "l": 20.0})
     cell.add("c0", "mim", "a b", {"w": 8.0, "l": 8.0})
     assert [device.name for device in cell.devices] == ["r0", "c0"]
+
+
+def sizes_of_repository():
+    return netlist.load_sizes(ROOT / SIZES)
+
+
+def devices_by_name(cell):
+    return {device.name: device for device in cell.devices}
+
+
+def test_a_stage_without_a_line_shares_the_line_of_the_stage_before():
+    sizes = sizes_of_repository()
+    stages = sizes["comparator"]["stages"]
+    assert "line" in stages[1] and "line" not in stages[2]
+    found = devices_by_name(netlist.comparator(sizes))
+    assert found["ap3"].pin("g") == found["ap2"].pin("g") == "pa2"
+    assert found["rp"].pin("g") == "pa2"
+    assert "bl3" not in found and "bd3" not in found
+
+
+def test_a_stage_with_a_line_of_its_own_keeps_it():
+    sizes = sizes_of_repository()
+    sizes["comparator"]["stages"][2]["line"] = {"w": 2.0, "l": 4.0}
+    found = devices_by_name(netlist.comparator(sizes))
+    assert found["ap3"].pin("g") == found["rp"].pin("g") == "pa3"
+    assert found["bd3"].pin("d") == "pa3"
+
+
+def test_a_first_stage_without_a_line_is_refused():
+    sizes = sizes_of_repository()
+    del sizes["comparator"]["stages"][0]["line"]
+    with pytest.raises(ValueError, match="line"):
+        netlist.comparator(sizes)
+
+
+def test_the_latch_driver_is_an_inverter_of_m():
+    found = devices_by_name(netlist.comparator(sizes_of_repository()))
+    assert found["ds"].pin("g") == found["dk"].pin("g") == "m"
+    assert found["ds"].pin("d") == found["dk"].pin("d") == "r"

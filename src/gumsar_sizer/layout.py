@@ -888,9 +888,13 @@ def floorplan(cell, width=None):
             aspect = max(candidate.width, candidate.height) / min(candidate.width, candidate.height)
 
             # a quiet net on a trunk gains the trunk and its shields, tens of fF at this size,
-            # so a floorplan that keeps each quiet net within one stack is taken first
+            # so a floorplan that keeps each quiet net within one stack is taken first; then the one with
+            # the fewest signal nets on trunks, because a trunk runs beside the tracks of every stack it
+            # passes (a narrow comparator with eighteen such trunks coupled o2 onto o1 and o3 onto i2)
             spread = sum(1 for net in hint(cell, "quiet") if net in candidate.trunks)
-            score = (aspect > MAX_ASPECT, spread, round(candidate.area, 3), aspect)
+            supplies = {hint(cell, "substrate", None), hint(cell, "well", None), hint(cell, "shield", None)}
+            trunked = sum(1 for net in candidate.trunks if net not in supplies)
+            score = (aspect > MAX_ASPECT, spread, trunked, round(candidate.area, 3), aspect)
             if best is None or score < best[0]:
                 best = (score, candidate)
     return best[1]

@@ -123,11 +123,18 @@ def comparator(sizes):
     cell.add("bp0", "pfet", "pb pb vdd vdd", bias["pmos"], "bias")
     cell.add("bp1", "pfet", "nb pb vdd vdd", bias["pmos"], "bias")
 
-    # each stage has a load line of its own, so that the swing of one stage after an overdrive
-    # reaches no other stage through a shared line
+    # a stage with a line of its own has its load on it, so that the swing of one stage after an overdrive
+    # reaches no other stage through a shared line; a stage without one shares the line of the stage before it
+    lines = []
     for k, stage in enumerate(size["stages"], start=1):
-        cell.add(f"bl{k}", "nfet", (f"pa{k}", "nb", "vss", "vss"), bias["nmos"], "bias")
-        cell.add(f"bd{k}", "pfet", (f"pa{k}", f"pa{k}", "vdd", "vdd"), stage["line"], "bias")
+        if "line" in stage:
+            cell.add(f"bl{k}", "nfet", (f"pa{k}", "nb", "vss", "vss"), bias["nmos"], "bias")
+            cell.add(f"bd{k}", "pfet", (f"pa{k}", f"pa{k}", "vdd", "vdd"), stage["line"], "bias")
+            lines.append(f"pa{k}")
+        elif lines:
+            lines.append(lines[-1])
+        else:
+            raise ValueError("the first stage needs a load line of its own")
     segments = int(bias["resistor"]["segments"])
     taps = ["rs"] + [f"rs{k + 1}" for k in range(segments - 1)] + ["vss"]
     for k in range(segments):
@@ -156,7 +163,7 @@ def comparator(sizes):
         # after a trial that drives the output up it takes the whole stage current, which bounds the swing
         if "diode" in stage:
             cell.add(f"ad{k}", "nfet", (out, out, source, "vss"), stage["diode"], "preamplifier")
-        cell.add(f"ap{k}", "pfet", (out, f"pa{k}", "vdd", "vdd"), stage["load"], "preamplifier")
+        cell.add(f"ap{k}", "pfet", (out, lines[k - 1], "vdd", "vdd"), stage["load"], "preamplifier")
         cell.add(f"az{k}", "nfet", (into, f"az{k}", out, "vss"), stage["switch"], "preamplifier")
         if "pswitch" in stage:
             cell.add(f"azp{k}", "pfet", (into, f"az{k}b", out, "vdd"), stage["pswitch"], "preamplifier")
@@ -178,10 +185,10 @@ def comparator(sizes):
 
     # replica of the last stage for the latch driver
     cell.add("rn", "nfet", "vr vr vss vss", size["replica"]["nmos"], "latch")
-    cell.add("rp", "pfet", ("vr", f"pa{len(stages)}", "vdd", "vdd"), size["replica"]["load"], "latch")
+    cell.add("rp", "pfet", ("vr", lines[-1], "vdd", "vdd"), size["replica"]["load"], "latch")
 
-    # latch driver: mirror-load pair, then a common-source pfet with a current sink and an inverter, so that
-    # both latch inputs reach the rails; the pfet is wider than the mirror so that r rests high at balance
+    # latch driver: mirror-load pair, then an inverter of m (ds, dk) and a second inverter for rb, so that both
+    # latch inputs reach the rails and r is driven both ways by the swing of m, not slewed by a bias current
     driver = size["driver"]
     cell.add("dbp", "pfet", "nd pb vdd vdd", driver["bias"]["pmos"], "latch")
     cell.add("dbn", "nfet", "nd nd vss vss", driver["bias"]["nmos"], "latch")
@@ -193,7 +200,7 @@ def comparator(sizes):
     cell.add("dp1", "pfet", "m a1 vdd vdd", driver["mirror"], "latch")
     cell.add("dt", "nfet", "ta nd vss vss", driver["tail"], "latch")
     cell.add("ds", "pfet", "r m vdd vdd", driver["source"], "latch")
-    cell.add("dk", "nfet", "r nd vss vss", driver["sink"], "latch")
+    cell.add("dk", "nfet", "r m vss vss", driver["sink"], "latch")
     cell.add("eq", "nfet", "rb r vss vss", driver["inverter"]["nmos"], "latch")
     cell.add("er", "pfet", "rb r vdd vdd", driver["inverter"]["pmos"], "latch")
 
