@@ -199,7 +199,7 @@ def test_tracks_keep_clear_of_the_capacitor_plates(floor):
 
 
 # the cell misses its area goal, so this case is listed on the pending list as miss:comparator_area
-@pytest.mark.xfail(strict=True, reason="miss:comparator_area, 4354 um2 against the goal of 4000 um2")
+@pytest.mark.xfail(strict=True, reason="miss:comparator_area, 4153 um2 against the goal of 4000 um2")
 def test_area_is_within_the_budget(floor):
     assert floor.area <= 4000
 

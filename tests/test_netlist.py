@@ -172,7 +172,9 @@ def test_a_first_stage_without_a_line_is_refused():
         netlist.comparator(sizes)
 
 
-def test_the_latch_driver_is_an_inverter_of_m():
+def test_the_latch_driver_sinks_r_through_a_mirror_of_nd():
+    # an inverter of m in place of the sink drew 13.7 uA at fs with 3.6 V and -40 C, where m rests between the rails
     found = devices_by_name(netlist.comparator(sizes_of_repository()))
-    assert found["ds"].pin("g") == found["dk"].pin("g") == "m"
+    assert found["ds"].pin("g") == "m"
+    assert found["dk"].pin("g") == found["dbn"].pin("g") == "nd"
     assert found["ds"].pin("d") == found["dk"].pin("d") == "r"

@@ -187,8 +187,10 @@ def comparator(sizes):
     cell.add("rn", "nfet", "vr vr vss vss", size["replica"]["nmos"], "latch")
     cell.add("rp", "pfet", ("vr", lines[-1], "vdd", "vdd"), size["replica"]["load"], "latch")
 
-    # latch driver: mirror-load pair, then an inverter of m (ds, dk) and a second inverter for rb, so that both
-    # latch inputs reach the rails and r is driven both ways by the swing of m, not slewed by a bias current
+    # latch driver: mirror-load pair, then a common-source pfet with a current sink and an inverter, so that
+    # both latch inputs reach the rails; the pfet is wider than the mirror so that r rests high at balance, and
+    # the sink is a mirror of nd rather than an inverter of m, which would draw current whenever m rests between
+    # the rails
     driver = size["driver"]
     cell.add("dbp", "pfet", "nd pb vdd vdd", driver["bias"]["pmos"], "latch")
     cell.add("dbn", "nfet", "nd nd vss vss", driver["bias"]["nmos"], "latch")
@@ -200,7 +202,7 @@ def comparator(sizes):
     cell.add("dp1", "pfet", "m a1 vdd vdd", driver["mirror"], "latch")
     cell.add("dt", "nfet", "ta nd vss vss", driver["tail"], "latch")
     cell.add("ds", "pfet", "r m vdd vdd", driver["source"], "latch")
-    cell.add("dk", "nfet", "r m vss vss", driver["sink"], "latch")
+    cell.add("dk", "nfet", "r nd vss vss", driver["sink"], "latch")
     cell.add("eq", "nfet", "rb r vss vss", driver["inverter"]["nmos"], "latch")
     cell.add("er", "pfet", "rb r vdd vdd", driver["inverter"]["pmos"], "latch")
 
