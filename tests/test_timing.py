@@ -42,10 +42,13 @@ def test_each_trial_bench_divides_the_conversion_into_its_cycles(bench):
     assert found["tcycle"].replace(" ", "") == "{tconvert/(nsample+8)}"
 
 
-def test_the_releases_end_before_the_first_trial(timing):
+def test_the_releases_lie_inside_the_sample_phase(timing):
     cycle = number(timing["tconvert"]) / (int(timing["nsample"]) + 8)
-    last_release = cycle - number(timing["tlead"]) + number(timing["gap1"]) + number(timing["gap2"])
-    assert last_release < int(timing["nsample"]) * cycle
+    first_release = int(timing["nsample"]) * cycle - number(timing["tgap"]) - number(timing["gap2"]) - number(timing["gap1"])
+    assert number(timing["tgap"]) > 0
+    # stage 1 is closed after the precharge and stays closed for at least one bit cycle before its release
+    assert first_release - number(timing["taz"]) >= cycle
+    assert number(timing["taz"]) > number(timing["tpre"])
 
 
 def test_the_latch_falls_inside_the_cycle(timing):
