@@ -95,7 +95,7 @@ The second review worked four further cases, which were filed together as one is
      - Not built yet (dacsw and sar_logic, steps 3 and 5). The rule is carried on the pending list: the bottom plate of C1 is held from the first release to the last, the injection of that switch is budgeted, and a fast-moving input is converted at every corner.
    * - 2
      - No corner run tests a fine decision that comes straight after a large overdrive.
-     - The case held for the first schematic of the comparator: a short simulation, not kept in the repository, gave the wrong d6 decision at tt for an input 1/16 LSB below T(192) after the d7 trial. The comparator part is covered by the overdrive testbench and the rows comparator_overdrive, comparator_overdrive_tt_3v6, comparator_overdrive_ff_hot and comparator_overdrive_ss_cold (the shift of the fine decision after a 64 LSB overdrive). On the schematic a load line of its own for each stage and longer auto-zero switches for stages 2 and 3 brought the shift to 0.008 LSB at tt, but after extraction it was 0.22 LSB at tt and 0.45 LSB at ss_hot with -40 C. With smaller loads, no grounded capacitors on the inputs of stages 2 and 3 and diode-connected nfets in stages 1 and 2 (section Simulated figures of *Comparator*), the extracted cell meets three of the four rows in the sign-off run of commit cdfd188: 0.048 LSB at tt, 0.048 LSB at tt with 3.6 V and 0.021 LSB at ff_cold with 3.0 V and 125 C. At ss_hot with -40 C the shift is 0.175 LSB, since the start-up no longer feeds the bias there, and comparator_overdrive_ss_cold is on the pending list with that figure. With the benches at 125 kS/s, a bit cycle of 727 ns (sign-off run of commit 18f9812), the shift is 0.072 LSB at tt and at ff_cold, 0.079 LSB at tt with 3.6 V, 0.022 LSB at ff_cold with 3.0 V and 125 C and 0.222 LSB at ss_hot with -40 C,. A stage-1 load of 1 um by 0.9 um, whose narrow gate puts a quarter of the earlier gate-drain capacitance between o1 and its load line, and a latch driver whose sink is twice as wide brought it to 0.001 LSB at tt, 0.007 LSB at ff_cold, 0.008 LSB at tt with 3.6 V, 0.029 LSB at ff_cold with 3.0 V and 125 C and 0.039 LSB at ss_hot with -40 C in the sign-off run of commit 52af027, with 7.15 uA at ff_cold with 3.0 V and 125 C (section How the overdrive rows were met of *Comparator*), so all four rows are met. The converter part, T(64) and T(192) at every corner at 125 kS/s, is not built yet (step 6) and is on the pending list.
+     - The case held for the first schematic of the comparator: a short simulation, not kept in the repository, gave the wrong d6 decision at tt for an input 1/16 LSB below T(192) after the d7 trial. The comparator part is covered by the overdrive testbench and the rows comparator_overdrive, comparator_overdrive_tt_3v6, comparator_overdrive_ff_hot and comparator_overdrive_ss_cold (the shift of the fine decision after a 64 LSB overdrive). On the schematic a load line of its own for each stage and longer auto-zero switches for stages 2 and 3 brought the shift to 0.008 LSB at tt, but after extraction it was 0.22 LSB at tt and 0.45 LSB at ss_hot with -40 C. With smaller loads, no grounded capacitors on the inputs of stages 2 and 3 and diode-connected nfets in stages 1 and 2 (section Simulated figures of *Comparator*), the extracted cell meets three of the four rows in the sign-off run of commit cdfd188: 0.048 LSB at tt, 0.048 LSB at tt with 3.6 V and 0.021 LSB at ff_cold with 3.0 V and 125 C. At ss_hot with -40 C the shift is 0.175 LSB, since the start-up no longer feeds the bias there, and comparator_overdrive_ss_cold is on the pending list with that figure. With the benches at 125 kS/s, a bit cycle of 727 ns (sign-off run of commit 18f9812), the shift is 0.072 LSB at tt and at ff_cold, 0.079 LSB at tt with 3.6 V, 0.022 LSB at ff_cold with 3.0 V and 125 C and 0.222 LSB at ss_hot with -40 C,. A stage-1 load of 1 um by 0.9 um, whose narrow gate puts a quarter of the earlier gate-drain capacitance between o1 and its load line, and a latch driver whose sink is twice as wide brought it to 0.001 LSB at tt, 0.007 LSB at ff_cold, 0.008 LSB at tt with 3.6 V, 0.029 LSB at ff_cold with 3.0 V and 125 C and 0.047 LSB at ss_hot with -40 C in the sign-off run of commit 694d359, with 7.01 uA at ff_cold with 3.0 V and 125 C (section How the overdrive rows were met of *Comparator*), so all four rows are met. The converter part, T(64) and T(192) at every corner at 125 kS/s, is not built yet (step 6) and is on the pending list.
    * - 3
      - The offset row is never measured with the release timing of the converter itself.
      - Not built yet (step 6). On the pending list.

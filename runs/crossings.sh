@@ -12,7 +12,7 @@ import tomllib
 corners = tomllib.load(open("runs/crossings.toml", "rb"))["corner"]
 print(" ".join(":".join(str(c[key]) for key in ("name", "vdd", "temp")) for c in corners))')
 test -n "$crossings"
-benches="offset memory xrange release overdrive hold current startup"
+benches="offset memory xrange settle release overdrive hold current startup"
 
 run() {
   IFS=: read -r name vdd temp <<< "$1"

@@ -27,16 +27,16 @@ Before stage 1 is closed, a pfet precharges X to vdd. Stage 1 then pulls X down 
 
 ## Phases
 
-The benches run a conversion in 8 us, the 125 kS/s at which the Timing section of the architecture closes the timing, with a sample phase of three cycles, so that a conversion takes eleven cycles and a bit cycle lasts 727 ns. The architecture adds sample cycles where the release spacing needs them; the third cycle gives stage 1 a spacing of 900 ns and stage 2 one of 780 ns, more than five time constants at the slowest corner (6.1 at ss with 3.0 V and -40 C). The latch is strobed 100 ns before the end of each bit cycle, which leaves the latch and the register that stores its decision that time before the next trial. The current bench runs the same eleven cycles in 10 us (100 kS/s), as its row asks. The timing is defined once, in benches/timing.inc, where each bench's bit cycle is the conversion time over the number of cycles; benches/phases.inc derives every instant from it and hands the instants that the measurements need to the control sections, and tests/test_timing.py holds the conversion time to 125 kS/s and the last release before the first trial. Times are from the start of the conversion.
+The benches run a conversion in 8 us, the 125 kS/s at which the Timing section of the architecture closes the timing, with a sample phase of three cycles, so that a conversion takes eleven cycles and a bit cycle lasts 727 ns. The architecture adds sample cycles where the release spacing needs them. The releases are timed back from the first trial: stage 3 is released 30 ns before it, stage 2 600 ns before that and stage 1 650 ns earlier still, 5.5 and 6.4 time constants at the slowest corner. Stage 1 is thus closed in unity feedback from 50 ns to 902 ns, and the rows comparator_settling and comparator_settling_ss_cold (bench settle) hold X within 0.6 mV (1/8 LSB at X) of the level at which it settles when az1 stays closed, for the sample condition of the Timing section. The latch is strobed 100 ns before the end of each bit cycle, which leaves the latch and the register that stores its decision that time before the next trial. The current bench runs the same eleven cycles in 10 us (100 kS/s), as its row asks. The timing is defined once, in benches/timing.inc, where each bench's bit cycle is the conversion time over the number of cycles; benches/phases.inc derives every instant from it and hands the instants that the measurements need to the control sections, and tests/test_timing.py holds the conversion time to 125 kS/s and the releases inside the sample phase. Times are from the start of the conversion.
 
-Until commit c6cf57c the benches ran a bit cycle of 800 ns with the same eleven cycles, 8.8 us per conversion or 114 kS/s, below the rate at which the timing must close. At 727 ns the overdrive shift rises from 0.048 to 0.072 LSB at tt (section Simulated figures). The sample phase also misses a condition of the Timing section: at ss with 3.0 V and -40 C stage 1 has not settled in unity feedback when az1 opens, 377 ns after the precharge ends, because it settles there with a time constant of about 130 ns. X then holds a level 8 mV above the one at which it settles when az1 stays closed (1.8808 V against 1.8727 V, the extracted cell of commit 2bf6c48 run with ngspice outside the project, with the deck of the overdrive bench and az1 held closed in the second run). The later stages store the level that stage 1 drives from it, so the offset rows are met, but stage 1 works 0.19 V below its auto-zero level during the trials. This is listed as miss:comparator_autozero_settling.
+Until commit c6cf57c the benches ran a bit cycle of 800 ns with the same eleven cycles, 8.8 us per conversion or 114 kS/s, below the rate at which the timing must close. At 727 ns the overdrive shift of that cell rose from 0.048 to 0.072 LSB at tt (section How the overdrive rows were met). Until commit 52af027 stage 1 was released 300 ns before the end of the first cycle, and at ss with 3.0 V and -40 C X was then still 8 mV above the level at which it settles (1.8808 V against 1.8727 V, the extracted cell of commit 2bf6c48 run with ngspice outside the project, with the deck of the overdrive bench and az1 held closed in the second run), so stage 1 worked 0.19 V below its auto-zero level during the trials. The later stages stored the level that stage 1 drove from it, so the offset rows were met, but the sample condition was not.
 
 | Phase | Time |
 |---|---|
 | pre_n low | 0 to 40 ns |
-| az1 high | 50 ns to 427 ns |
-| az2 high | 0 to 1327 ns |
-| az3 high | 0 to 2107 ns |
+| az1 high | 50 ns to 902 ns |
+| az2 high | 0 to 1552 ns |
+| az3 high | 0 to 2152 ns |
 | trial starts (C1 to VSS, d7 to VREF) | 2182 ns |
 | clr high | first 100 ns of every bit cycle |
 | lat high | 627 ns to 707 ns of every bit cycle |
@@ -51,13 +51,14 @@ The figures below are first-order estimates. The simulated figures are in the ne
 | supply current | 4.8 uA: bias core 0.58, two line mirrors 0.58, stage 1 1.03 (a load of 3.3 times the W/L of its line diode), stage 2 0.61 (twice), stage 3 0.61 (twice, on the line of stage 2), replica 0.15, latch driver 0.73 (its bias line 0.15, tail 0.29, sink 0.29), start-up pull-up 0.3, precharge of 1.27 pF by 1.5 V at 100 kHz 0.19 | 8 uA |
 | stage gain | about 12 for stage 1: a transconductance of 18.5 uS at 1.58 uA, halved by the diode in its source, against 0.8 uS of drain conductance from the input device and 0.8 uS from the 0.9 um load (an Early voltage of about 2 V on each); about 11 for stage 2, a gm of 16 uS at 1 uA against 0.7 uS of drain conductance (an Early voltage of about 2 V on each device) and 0.8 uS from ad2, taking its share of the current (5 %) from the operating point below; about 32 for stage 3 | |
 | attenuation of a coupling | 0.43 into i2 and 0.40 into i3: cc of 19.8 fF against the next input's gate (4 fF for an2, 2 fF for an3), its gate-drain capacitance multiplied by the stage gain (1.2 fF times 11, 0.6 fF times 32) and about 9 fF of wiring | |
-| open-loop time constant of stage 1 | about 26 ns: 0.63 MΩ (the two drain conductances above) on about 41 fF while stage 2 is still in auto-zero and holds i2 (cc1, 18 fF; the drains and the switches, 10 fF; 13 fF of wiring) | 180 ns for gap1 (900 ns), 156 ns for gap2 (780 ns) |
+| open-loop time constant of stage 1 | about 26 ns: 0.63 MΩ (the two drain conductances above) on about 41 fF while stage 2 is still in auto-zero and holds i2 (cc1, 18 fF; the drains and the switches, 10 fF; 13 fF of wiring) | 130 ns for gap1 (650 ns), 120 ns for gap2 (600 ns) |
+| closed-loop time constant of stage 1 in auto-zero | about 86 ns at ss_hot: the 1.27 pF at X over the 14.7 uS of stage 1 (1.65 uA at n UT = 51 mV, halved by the diode in the source); the settle bench's second run, printed every 100 ns, decays with 142 ns there | X within 0.6 mV after the 852 ns that az1 is closed |
 | injection of az1 on X | 0.7 mV: half of 1.2 fC of channel charge plus 0.3 fC of overlap on 1.27 pF, 0.12 LSB referred to VIN, stored by stage 2 | |
 | injection of az3 on i3 | about 20 mV on 42 fF without the dummy; divided by the gains and attenuations of stages 1 and 2 (12 x 0.43 x 10 x 0.40 = 21), 1 mV at X or 0.18 LSB, which is why stage 3 has a dummy switch | 0.1 LSB |
 | latch and replica offset | 30 mV divided by the gain from X to o3 (21 x 32, about 670), 0.008 LSB | |
 | resolution | 1/16 LSB at VIN is 0.37 mV at X, about 0.35 V at o3 in the linear limit, so the trial is limited by settling, not gain | 1/16 LSB |
 
-The simulated supply current is 5.26 uA at tt in the sign-off run of commit 52af027 (`signoff run signoff/sar_adc.toml` after `make all`), 10 % above the estimate, most of it in stage 1, whose 0.9 um load carries 1.58 uA against the 1.03 uA that its W/L gives. The operating point of the schematic in auto-zero, from `signoff sim signoff/sar_adc.toml op --corner tt,ss_hot,ff_cold --schematic --samples 0` at commit 52af027, gives stage currents of 1.58 uA and 0.75 uA at tt, a share of the diode of 0.6 % in stage 1 (0.2 % to 1.6 % over the three corners) and 4.8 % in stage 2 (4.4 % to 5.1 %), and a gain of stage 2 of 10.4 at tt (9.6 to 11.4), against 22 without the diode's gm. In stage 1 the diode's gm is a small part of the output conductance at balance, and at ss with 3.0 V and -40 C, where o1 lies 0.19 V below its auto-zero level during the trials, it carries only picoamperes; it serves to bound o1 after a trial far below balance, and without it (ad1 alone removed, an extracted cell run outside the project at commit cdfd188) the shift after an overdrive was 0.93 LSB at tt and the comparator-only residual 0.32 LSB at ff_cold with 3.0 V and 125 C. The settling of stage 1 in the release bench of the sign-off run is 63 ns at tt, 2.4 times the estimate, which leaves out the load line, on which o1 acts through the load's gate-drain capacitance, and takes the drain conductances from an Early voltage of 2 V.
+The simulated supply current is 5.07 uA at tt in the sign-off run of commit 694d359 (`signoff run signoff/sar_adc.toml` after `make all`), 6 % above the estimate, most of it in stage 1, whose 0.9 um load carries 1.58 uA against the 1.03 uA that its W/L gives. The operating point of the schematic in auto-zero, from `signoff sim signoff/sar_adc.toml op --corner tt,ss_hot,ff_cold --schematic --samples 0` at commit 52af027, gives stage currents of 1.58 uA and 0.75 uA at tt, a share of the diode of 0.6 % in stage 1 (0.2 % to 1.6 % over the three corners) and 4.8 % in stage 2 (4.4 % to 5.1 %), and a gain of stage 2 of 10.4 at tt (9.6 to 11.4), against 22 without the diode's gm. In stage 1 the diode's gm is a small part of the output conductance at balance, and at ss with 3.0 V and -40 C, where o1 lies 0.19 V below its auto-zero level during the trials, it carries only picoamperes; it serves to bound o1 after a trial far below balance, and without it (ad1 alone removed, an extracted cell run outside the project at commit cdfd188) the shift after an overdrive was 0.93 LSB at tt and the comparator-only residual 0.32 LSB at ff_cold with 3.0 V and 125 C. The settling of stage 1 in the release bench of the sign-off run is 63 ns at tt, 2.4 times the estimate, which leaves out the load line, on which o1 acts through the load's gate-drain capacitance, and takes the drain conductances from an Early voltage of 2 V.
 
 The X-referred size of one LSB is VREF/256 times C1 over the total capacitance at X, 5.86 mV for the drawn ratio of one half. The hold bench measures it in the same run as one step of the LSB plate.
 
@@ -103,27 +104,30 @@ Most of the capacitance of i2 and i3 is to vss, through the shields, and most of
 
 ## Simulated figures
 
-All figures are from the extracted comparator, from `signoff run signoff/sar_adc.toml` after `make all` at commit 52af027, with the benches at 125 kS/s (section Phases). The rows with samples are judged on 20 mismatch samples at tt, the others at the three corners without mismatch, and each row named after a condition (tt_3v6, ff_hot, ss_cold) at its one corner with the supply and temperature given in its configuration. The figures per corner come from the same run's bench logs. Every comparator row is met. The last column gives the figures of commit 18f9812, the cell before its loads were narrowed, at the same timing, where the three overdrive rows missed.
+All figures are from the extracted comparator, from `signoff run signoff/sar_adc.toml` after `make all` at commit 694d359, with the benches at 125 kS/s (section Phases). The rows with samples are judged on 20 mismatch samples at tt, the others at the three corners without mismatch, and each row named after a condition (tt_3v6, ff_hot, ss_cold) at its one corner with the supply and temperature given in its configuration. The figures per corner come from the same run's bench logs. Every comparator row is met. The last column gives the figures of commit 18f9812, the cell before its loads were narrowed, at the same bit cycle but with stage 1 released at 427 ns, where the three overdrive rows missed.
 
 | Row | Limit | tt | ss_hot | ff_cold | At the supply and temperature ends | Commit 18f9812 |
 |---|---|---|---|---|---|---|
 | offset, worst of 20 samples at tt | 0.25 LSB | 0.164 | | | | 0.164 |
 | offset_corners | 0.25 LSB | 0.039 | 0.039 | 0.039 | 0.039 at tt and 3.6 V, 0.070 at ff_cold with 3.0 V and 125 C, 0.023 at ss_hot with -40 C | 0.039 to 0.086 |
-| comparator_residual, worst of 20 samples at tt | 0.1 LSB | 0.069 | | | | 0.072 |
-| comparator_residual_corners | 0.1 LSB | 0.008 | 0.015 | 0.002 | 0.008 at tt and 3.6 V, 0.043 at ff_cold with 3.0 V and 125 C | up to 0.057 |
+| comparator_residual, worst of 20 samples at tt | 0.1 LSB | 0.078 | | | | 0.072 |
+| comparator_residual_corners | 0.1 LSB | 0.012 | 0.022 | 0.002 | 0.012 at tt and 3.6 V, 0.043 at ff_cold with 3.0 V and 125 C | up to 0.057 |
 | comparator_memory | 1/16 LSB | 0 | 0 | 0 | | up to 0.008 |
-| comparator_x_range | at least 0 V | 0.85 | 0.69 | 0.94 | | 0.68 least |
-| comparator_release | 0.1 LSB | 0.027 | 0.033 | 0.031 | 0.067 at ff_cold with 3.0 V and 125 C | up to 0.076 |
-| comparator_spacing | at least 5 | 11.8 | 9.47 | 15.9 | 7.30 at ss_hot with -40 C | 6.07 least |
-| comparator_overdrive | 1/16 LSB | 0.001 | 0.016 | 0.007 | 0.008 at tt and 3.6 V, 0.029 at ff_cold with 3.0 V and 125 C, 0.039 at ss_hot with -40 C | 0.072, 0.047, 0.072; 0.079, 0.022, 0.222 |
-| comparator_hold | 1/16 LSB | 0.001 | 0.0002 | 0.002 | | up to 0.005 |
-| comparator_current | 8 uA | 5.26 | 5.63 | 5.52 | 5.58 at tt and 3.6 V, 7.15 at ff_cold with 3.0 V and 125 C | 6.46, 6.18, 5.70; 7.73, 7.84 |
+| comparator_x_range | at least 0 V | 0.85 | 0.67 | 0.94 | | 0.68 least |
+| comparator_settling | at most 0.6 mV | 0.026 | 0.484 | 0.013 | 0.281 at ss_hot with -40 C | not measured; 8 mV at ss_hot with -40 C at commit 2bf6c48 |
+| comparator_release | 0.1 LSB | 0.027 | 0.039 | 0.030 | 0.067 at ff_cold with 3.0 V and 125 C | up to 0.076 |
+| comparator_spacing | at least 5 | 9.32 | 7.92 | 12.3 | 5.49 at ss_hot with -40 C | 6.07 least |
+| comparator_overdrive | 1/16 LSB | 0.001 | 0.008 | 0.007 | 0.008 at tt and 3.6 V, 0.029 at ff_cold with 3.0 V and 125 C, 0.047 at ss_hot with -40 C | 0.072, 0.047, 0.072; 0.079, 0.022, 0.222 |
+| comparator_hold | 1/16 LSB | 0.002 | 0.0005 | 0.002 | | up to 0.005 |
+| comparator_current | 8 uA | 5.07 | 5.63 | 5.16 | 5.33 at tt and 3.6 V, 7.01 at ff_cold with 3.0 V and 125 C | 6.46, 6.18, 5.70; 7.73, 7.84 |
 | comparator_startup | at least 1 uA | 5.00 | 5.84 | 5.04 | | 5.00 least |
 | comparator_startup_off | at least 0.3 V | 0.78 | 0.69 | 0.83 | 0.88 at ss_hot with -40 C | same |
 
+The settling figure is checked once by a second simulation: the settle deck at ss_hot with X printed every 100 ns in both runs gives 1.41088 V at the release (900 ns) and 1.41040 V from 1400 ns to the end of the sample phase with az1 closed, 0.48 mV apart, as the bench prints, and the approach decays with 142 ns.
+
 The auto-zero level of x is 1.59 V at tt, 1.42 V at ss_hot and 1.68 V at ff_cold (xrel of the hold bench). The residue of one LSB at x is 5.32 mV at tt in the hold bench, against 5.86 mV for the drawn ratio, so the parasitic capacitance at x is about 10 % of the array.
 
-The time constants behind comparator_spacing come from small steps of x through the lsb plate 20 ns after the release of each stage, sampled 40 ns, 80 ns and 120 ns after the step. Stage 1 settles with 63 ns at tt, 72 ns at ss_hot, 52 ns at ff_cold, 38 ns at ff_cold with 3.0 V and 125 C and 101 ns at ss_hot with -40 C, and the step through stages 1 and 2 with 66 ns, 82 ns, 49 ns, 27 ns and 107 ns. The slowest, the step through stage 2 at ss with 3.0 V and -40 C, still leaves 7.3 time constants in the spacing of 780 ns. Until commit 18f9812 the samples were 60 ns apart. With the faster stages of commit 2bf6c48 the step through stage 2 at ff with 3.0 V and 125 C had settled within 120 ns, to within a slow drift after the release (0.05 mV), so the third sample rose again and the measurement refused it. Printed every 10 ns, the step responses of both stages decay without a turn at all five conditions from 40 ns to 120 ns after the step, and at ss with 3.0 V and -40 C the 40 ns and 60 ns samplings give the same 101 ns and 102 ns for stage 1.
+The time constants behind comparator_spacing come from small steps of x through the lsb plate 20 ns after the release of each stage, sampled 40 ns, 80 ns and 120 ns after the step. Stage 1 settles with 61 ns at tt, 66 ns at ss_hot, 52 ns at ff_cold, 38 ns at ff_cold with 3.0 V and 125 C and 101 ns at ss_hot with -40 C, and the step through stages 1 and 2 with 64 ns, 76 ns, 49 ns, 26 ns and 109 ns. The slowest, the step through stage 2 at ss with 3.0 V and -40 C, leaves 5.5 time constants in the spacing of 600 ns. Until commit 18f9812 the samples were 60 ns apart. With the faster stages of commit 2bf6c48 the step through stage 2 at ff with 3.0 V and 125 C had settled within 120 ns, to within a slow drift after the release (0.05 mV), so the third sample rose again and the measurement refused it. Printed every 10 ns, the step responses of both stages decay without a turn at all five conditions from 40 ns to 120 ns after the step, and at ss with 3.0 V and -40 C the 40 ns and 60 ns samplings give the same 101 ns and 102 ns for stage 1.
 
 ### Earlier work on the overdrive and spacing rows
 
@@ -190,7 +194,7 @@ The runs at the crossings of process, supply and temperature that the locked cor
 
 | Fault | Patch | Must fail | Result |
 |---|---|---|---|
-| no_autozero | removes the transmission gate az1, azp1 and its inverter from the schematic and, through the shared device list, from the layout; X is precharged to vdd and never sampled | spec:offset_corners | 96 LSB to 128 LSB over the three corners, where the limit is 0.25 LSB |
+| no_autozero | removes the transmission gate az1, azp1 and its inverter from the schematic and, through the shared device list, from the layout; X is precharged to vdd and never sampled | spec:offset_corners | 128 LSB at all three corners, where the limit is 0.25 LSB (93 LSB to 128 LSB at commit 18f9812) |
 | no_offset_storage | connects the transmission gate from X to the bias node nb instead of to o1, so X is reset to a fixed bias and no longer stores the trip point of stage 1 | spec:offset_corners | 128 LSB at all three corners, because no flip is found |
 
-The trip point of stage 1 lies two gate-source voltages above vss and nb only one, so with X reset to nb stage 1 is cut off and the later stages store a rail level. Both figures come from the faults check of the same run.
+The trip point of stage 1 lies two gate-source voltages above vss and nb only one, so with X reset to nb stage 1 is cut off and the later stages store a rail level. Both figures come from the faults check of the sign-off run of commit 52af027. The patches were written anew at commit 2bf6c48, because the stage loop of the netlist generator changed there, and make the same change as before.
