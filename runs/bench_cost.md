@@ -47,6 +47,8 @@ The time-constant run of the release bench keeps the 0.2 ns step, because o2 aft
 | the same under `taskset -c 0,1` on a second clean clone | 6189b2d | 521 s (spec 450 s, faults 35 s) |
 | `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone, 8 cores, machine otherwise idle, with the start-up rows | 7c03ffb | 189 s (spec 134 s, faults 22 s) |
 | the same under `taskset -c 0,1` on a second clean clone | 7c03ffb | 466 s (spec 401 s, faults 34 s) |
+| `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone, 8 cores, machine otherwise idle, benches at 125 kS/s with the settle bench | 74d5d29 | 260 s (spec 190 s, faults 23 s) |
+| the same under `taskset -c 0,1` on a second clean clone | 74d5d29 | 584 s (spec 493 s, faults 43 s) |
 
 The machine was shared with other workers during the runs before the two clean-clone runs (load 4 to 7 on 8 cores), so those times are upper bounds for an idle machine. The CI run before the change was not run; the estimate from the schematic stands in for it.
 
