@@ -11,9 +11,9 @@ vin vin 0 1.8
 
 * phases of every conversion
 vpre pre_n 0 pulse({vdd} 0 0 {tedge} {tedge} {tpre} {period})
-vaz1 az1 0 pulse(0 {vdd} {taz} {tedge} {tedge} {nsample*tcycle-tgap-gap2-gap1-taz} {period})
-vaz2 az2 0 pulse(0 {vdd} 0 {tedge} {tedge} {nsample*tcycle-tgap-gap2} {period})
-vaz3 az3 0 pulse(0 {vdd} 0 {tedge} {tedge} {nsample*tcycle-tgap} {period})
+vaz1 az1 0 pulse(0 {vdd} {taz} {tedge} {tedge} {trel1-taz} {period})
+vaz2 az2 0 pulse(0 {vdd} 0 {tedge} {tedge} {trel2} {period})
+vaz3 az3 0 pulse(0 {vdd} 0 {tedge} {tedge} {trel3} {period})
 vwin window 0 pulse(0 1 {nsample*tcycle} {tedge} {tedge} {8*tcycle-tedge} {period})
 vtick clamp 0 pulse(0 1 0 {tedge} {tedge} {tclr} {tcycle})
 vtock strobe 0 pulse(0 1 {tlatch} {tedge} {tedge} {wlat} {tcycle})

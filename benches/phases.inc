@@ -1,6 +1,5 @@
 * phases of the comparator: precharge of x, ordered release, clamp and latch in every bit cycle
 .include timing.inc
-.param tconv={nsample*tcycle} trel3={nsample*tcycle-tgap} trel2={nsample*tcycle-tgap-gap2} trel1={nsample*tcycle-tgap-gap2-gap1}
 
 vpre pre_n 0 pwl 0 0 {tpre} 0 {tpre+tedge} {vdd}
 vaz1 az1 0 pwl 0 0 {taz} 0 {taz+tedge} {vdd} {trel1} {vdd} {trel1+tedge} 0

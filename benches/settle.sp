@@ -24,12 +24,10 @@ alterparam trel1 = 1
 reset
 tran 1n $&t_rel 0 1n
 meas tran x_settled_v find v(x) at=$&t_rel
-meas tran x_settled_early_v find v(x) at=$before
 let x_release_v = $released
 let error_mv = abs(x_release_v - x_settled_v) * 1000
 print x_release_v
 print x_settled_v
-print x_settled_early_v
 print error_mv
 .endc
 .end

@@ -6,3 +6,4 @@
 * bench's bit cycle is tconvert/(nsample + 8)
 .param nsample=3 tconvert=8u tpre=40n taz=50n tgap=30n gap1=650n gap2=600n tclr=100n tresolve=100n
 .param tlatch={tcycle-tresolve} wlat=80n tedge=2n
+.param tconv={nsample*tcycle} trel3={nsample*tcycle-tgap} trel2={nsample*tcycle-tgap-gap2} trel1={nsample*tcycle-tgap-gap2-gap1}

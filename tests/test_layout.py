@@ -209,20 +209,20 @@ def test_area_does_not_grow(floor):
 
 
 def test_floorplan_takes_the_fewest_signal_trunks(cell, floor):
-    # among the candidates that keep every quiet net off the trunks and within the aspect limit, none has
-    # fewer signal nets on trunks than the one taken
-    supplies = {cell.hints["substrate"], cell.hints["well"], cell.hints["shield"]}
-
-    def trunked(plan):
-        return sum(1 for net in plan.trunks if net not in supplies)
-
+    # no candidate at every fourth width of the search has fewer signal nets on trunks than the one taken
     prints = layout.footprints(cell)
     widest = max(fp.outline[2] - fp.outline[0] for fp in prints)
-    fewest = min(trunked(layout.plan(cell, width, share))
+    fewest = min(layout.signal_trunks(cell, layout.plan(cell, width, share))
                  for width in range(widest, layout.MAX_ASPECT * widest + 1, 4 * layout.WIDTH_STEP)
                  for share in (True, False))
-    assert trunked(floor) <= fewest
-    assert trunked(floor) < 8
+    assert layout.signal_trunks(cell, floor) <= fewest
+    assert layout.signal_trunks(cell, floor) < 8
+
+
+def test_signal_trunks_leave_out_the_supplies_and_the_shield(cell, floor):
+    supplies = {cell.hints["substrate"], cell.hints["well"], cell.hints["shield"]}
+    assert supplies & set(floor.trunks)
+    assert layout.signal_trunks(cell, floor) == len(set(floor.trunks) - supplies)
 
 
 def test_quiet_nets_ride_no_trunk(cell, floor):

@@ -875,6 +875,12 @@ def plan(cell, width, share=True):
     return floor
 
 
+def signal_trunks(cell, floor):
+    """Number of nets on trunks other than the substrate, well and shield nets."""
+    supplies = {hint(cell, "substrate", None), hint(cell, "well", None), hint(cell, "shield", None)}
+    return sum(1 for net in floor.trunks if net not in supplies)
+
+
 def floorplan(cell, width=None):
     if width is not None:
         return plan(cell, units(width))
@@ -890,11 +896,9 @@ def floorplan(cell, width=None):
             # a quiet net on a trunk gains the trunk and its shields, tens of fF at this size,
             # so a floorplan that keeps each quiet net within one stack is taken first; then the one with
             # the fewest signal nets on trunks, because a trunk runs beside the tracks of every stack it
-            # passes (a narrow comparator with eighteen such trunks coupled o2 onto o1 and o3 onto i2)
+            # passes (a narrow comparator with eighteen such trunks coupled o2 onto o1)
             spread = sum(1 for net in hint(cell, "quiet") if net in candidate.trunks)
-            supplies = {hint(cell, "substrate", None), hint(cell, "well", None), hint(cell, "shield", None)}
-            trunked = sum(1 for net in candidate.trunks if net not in supplies)
-            score = (aspect > MAX_ASPECT, spread, trunked, round(candidate.area, 3), aspect)
+            score = (aspect > MAX_ASPECT, spread, signal_trunks(cell, candidate), round(candidate.area, 3), aspect)
             if best is None or score < best[0]:
                 best = (score, candidate)
     return best[1]
