@@ -52,7 +52,7 @@ The figures below are first-order estimates. The simulated figures are in the ne
 | stage gain | about 12 for stage 1: a transconductance of 18.5 uS at 1.58 uA, halved by the diode in its source, against 0.8 uS of drain conductance from the input device and 0.8 uS from the 0.9 um load (an Early voltage of about 2 V on each); about 11 for stage 2, a gm of 16 uS at 1 uA against 0.7 uS of drain conductance (an Early voltage of about 2 V on each device) and 0.8 uS from ad2, taking its share of the current (5 %) from the operating point below; about 32 for stage 3 | |
 | attenuation of a coupling | 0.43 into i2 and 0.40 into i3: cc of 19.8 fF against the next input's gate (4 fF for an2, 2 fF for an3), its gate-drain capacitance multiplied by the stage gain (1.2 fF times 11, 0.6 fF times 32) and about 9 fF of wiring | |
 | open-loop time constant of stage 1 | about 26 ns: 0.63 MΩ (the two drain conductances above) on about 41 fF while stage 2 is still in auto-zero and holds i2 (cc1, 18 fF; the drains and the switches, 10 fF; 13 fF of wiring) | 130 ns for gap1 (650 ns), 120 ns for gap2 (600 ns) |
-| closed-loop time constant of stage 1 in auto-zero | about 86 ns at ss_hot: the 1.27 pF at X over the 14.7 uS of stage 1 (1.65 uA at n UT = 51 mV, halved by the diode in the source); the settle bench's second run, printed every 100 ns, decays with 142 ns there | X within 0.6 mV after the 852 ns that az1 is closed |
+| closed-loop time constant of stage 1 in auto-zero | about 86 ns at ss_hot: the 1.27 pF at X over the 14.7 uS of stage 1 (1.65 uA at n UT = 51 mV, halved by the diode in the source); the settle deck of the sign-off run of commit 694d359, run with ngspice outside the project with X printed every 100 ns, decays with 142 ns there | X within 0.6 mV after the 852 ns that az1 is closed |
 | injection of az1 on X | 0.7 mV: half of 1.2 fC of channel charge plus 0.3 fC of overlap on 1.27 pF, 0.12 LSB referred to VIN, stored by stage 2 | |
 | injection of az3 on i3 | about 20 mV on 42 fF without the dummy; divided by the gains and attenuations of stages 1 and 2 (12 x 0.43 x 10 x 0.40 = 21), 1 mV at X or 0.18 LSB, which is why stage 3 has a dummy switch | 0.1 LSB |
 | latch and replica offset | 30 mV divided by the gain from X to o3 (21 x 32, about 670), 0.008 LSB | |

@@ -1,6 +1,6 @@
 # Crossing runs of the comparator
 
-The crossings of process, supply and temperature that the three locked corners do not reach are defined as corners in runs/crossings.toml, which includes the sign-off configuration, so every bench and row is the one of CI. They run outside CI, on the extracted cell, with `bash runs/crossings.sh` from the project's root after `make all`. The script runs `signoff sim runs/crossings.toml offset memory xrange settle release overdrive hold current startup --corner C --at vdd=V --at temp=T --samples 0` for each crossing C, with V and T its own supply and temperature, and prints the table below with runs/crossings_table.py. The figures are from the commit that adds the settle bench to runs/crossings.sh and gives that bench as_printed = ["error_mv"] (the comparator is that of commit 694d359), whose benches run at 125 kS/s, a bit cycle of 727 ns (the comparator document, section Phases); the runs of commit cdfd188 used a bit cycle of 800 ns. The rows named after a condition of a locked corner (tt_3v6, ff_hot, ss_cold) are left out of the table, since each holds the same figure as its plain row at a crossing.
+The crossings of process, supply and temperature that the three locked corners do not reach are defined as corners in runs/crossings.toml, which includes the sign-off configuration, so every bench and row is the one of CI. They run outside CI, on the extracted cell, with `bash runs/crossings.sh` from the project's root after `make all`. The script runs `signoff sim runs/crossings.toml offset memory xrange settle release overdrive hold current startup --corner C --at vdd=V --at temp=T --samples 0` for each crossing C, with V and T its own supply and temperature, and prints the table below with runs/crossings_table.py. The figures are from commit 74d5d29, which adds the settle bench to runs/crossings.sh and gives that bench as_printed = ["error_mv"] (the comparator and the benches are those of commit 694d359), whose benches run at 125 kS/s, a bit cycle of 727 ns (the comparator document, section Phases); the runs of commit cdfd188 used a bit cycle of 800 ns. The rows named after a condition of a locked corner (tt_3v6, ff_hot, ss_cold) are left out of the table, since each holds the same figure as its plain row at a crossing.
 
 | Crossing | Process | vdd | Temperature | Passives |
 |---|---|---|---|---|
