@@ -4,7 +4,7 @@ import sys
 
 import yaml
 
-from gumsar_sizer import __version__, netlist
+from gumsar_sizer import __version__, kit, netlist, spice
 
 
 class CommandError(Exception):
@@ -32,6 +32,18 @@ def run_layout(arguments):
     layout.build(arguments.name, arguments.sizes, arguments.out)
 
 
+def run_derive(arguments):
+    from gumsar_sizer import charge
+    print(charge.report(arguments.fraction), end="")
+
+
+def run_kit(arguments):
+    found = kit.Kit(arguments.kit, arguments.pdk_root)
+    corners = kit.corners(arguments.limits)
+    tables = kit.characterise(found, corners, arguments.cache, progress=not arguments.quiet)
+    print(kit.report(found, corners, tables), end="")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="gumsar-sizer")
     top.add_argument("--version", action="version", version=f"%(prog)s {__version__}")
@@ -47,6 +59,18 @@ def parser():
     command.add_argument("--sizes", default="design/sizes.yaml")
     command.add_argument("--out", default="build")
     command.set_defaults(run=run_layout)
+
+    command = commands.add_parser("derive", help="print the charge equations and the worked example of a conversion")
+    command.add_argument("--fraction", type=float, default=0.6, help="input as a fraction of VREF")
+    command.set_defaults(run=run_derive)
+
+    command = commands.add_parser("kit", help="read the kit's model files and print its figures at each corner")
+    command.add_argument("--kit", default=kit.KIT)
+    command.add_argument("--pdk-root", default=None, help="default: $PDK_ROOT")
+    command.add_argument("--limits", default=kit.LIMITS, help="the limits file whose corners are used")
+    command.add_argument("--cache", default="build/kit", help="folder of the ngspice runs and the cached tables")
+    command.add_argument("--quiet", action="store_true", help="no progress lines")
+    command.set_defaults(run=run_kit)
     return top
 
 
@@ -54,7 +78,7 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
         arguments.run(arguments)
-    except (CommandError, OSError, RuntimeError, ValueError, yaml.YAMLError) as error:
+    except (CommandError, kit.KitError, spice.SpiceError, OSError, RuntimeError, ValueError, yaml.YAMLError) as error:
         print(f"gumsar-sizer {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -9,6 +9,8 @@ gumsar-sizer sizes an 8-bit charge-redistribution SAR ADC on SKY130 for least la
 | `make` | builds every view from design/sizes.yaml: netlists in build/netlist, Magic scripts in build/layout and GDS in build/gds |
 | `make test` | creates the Python environment in .venv, runs the unit tests, the build and sign-off (this is what .ci/run calls) |
 | `make netlist` | rewrites the committed netlists in netlist/ from design/sizes.yaml |
+| `gumsar-sizer derive` | prints the charge equations of the array and the successive approximation of 0.6 VREF (`--fraction` for another input) |
+| `gumsar-sizer kit` | reads the kit's model files and Magic's generator limits, runs the short ngspice characterisation of the 3.3 V transistors (cached in build/kit) and prints the figures at each corner of the limits file |
 | `make clean` | removes build/ |
 
 The Python package can also be run alone, for example `gumsar-sizer netlist --sizes design/sizes.yaml --out build/netlist` or `gumsar-sizer layout comparator --out build`.
@@ -17,7 +19,7 @@ The Python package can also be run alone, for example `gumsar-sizer netlist --si
 
 | Tool | Use |
 |---|---|
-| Python 3.11 or newer | the sizer and the netlist and layout writers (PyYAML, NumPy, pytest for the tests) |
+| Python 3.11 or newer | the sizer and the netlist and layout writers (PyYAML, NumPy, SymPy, pytest for the tests) |
 | ngspice | testbenches |
 | Magic | layout from the kit's device generators, extraction |
 | netgen | LVS |
