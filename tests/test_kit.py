@@ -393,3 +393,22 @@ def test_the_report_has_every_corner(found, corners, tables):
         assert f"| {corner.name} |" in text
     assert "cap_mim_m3_1 | wmin 2.0, lmin 2.0" in text
     assert "seed 1001" in text
+
+
+def test_the_command_prints_the_figures(tmp_path, capsys):
+    assert cli.main(["kit", "--quiet", "--cache", str(tmp_path), "--limits", str(LIMITS)]) == 0
+    output = capsys.readouterr()
+    assert "| ss_hot |" in output.out and output.err == ""
+
+
+def test_the_command_shows_progress(tmp_path, capsys):
+    assert cli.main(["kit", "--cache", str(tmp_path), "--limits", str(LIMITS)]) == 0
+    assert "kit: 8 of 8 runs done" in capsys.readouterr().err
+
+
+def test_the_command_names_a_garbled_limits_file(tmp_path, capsys):
+    path = tmp_path / "limits.toml"
+    path.write_text("[[corner]\n")
+    assert cli.main(["kit", "--quiet", "--cache", str(tmp_path), "--limits", str(path)]) == 1
+    output = capsys.readouterr()
+    assert output.out == "" and "not TOML" in output.err

@@ -4,7 +4,7 @@ import sys
 
 import yaml
 
-from gumsar_sizer import __version__, kit, netlist, spice
+from gumsar_sizer import __version__, charge, kit, netlist, spice
 
 
 class CommandError(Exception):
@@ -33,7 +33,6 @@ def run_layout(arguments):
 
 
 def run_derive(arguments):
-    from gumsar_sizer import charge
     print(charge.report(arguments.fraction), end="")
 
 
@@ -78,7 +77,7 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
         arguments.run(arguments)
-    except (CommandError, kit.KitError, spice.SpiceError, OSError, RuntimeError, ValueError, yaml.YAMLError) as error:
+    except (CommandError, charge.ChargeError, kit.KitError, spice.SpiceError, OSError, RuntimeError, ValueError, yaml.YAMLError) as error:
         print(f"gumsar-sizer {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0
