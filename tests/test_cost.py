@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gumsar_sizer import cost, kit
+from gumsar_sizer import cli, cost, kit
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "sar_adc.limits.toml"
@@ -327,3 +327,27 @@ def test_model_matches_an_ngspice_mismatch_run(pdk, typical, string, tmp_path):
         assert simulated[name] == pytest.approx(model[name], rel=POOLED_TOLERANCE), name
     for name in ("offset_sigma_lsb", "dnl_sigma_lsb", "transition_sigma_lsb"):
         assert simulated[name] == pytest.approx(model[name], rel=ARRAY_TOLERANCE), name
+
+
+def test_report_of_the_model_alone(pdk, typical):
+    text = cost.report(pdk, typical, 2.0, *SEGMENT)
+    assert "| sigma of 256 C16/C1 - 128 (LSB) | 0.0857 |" in text
+    assert "ngspice" not in text
+
+
+def test_report_beside_an_ngspice_run(pdk, typical, tmp_path):
+    text = cost.report(pdk, typical, 2.0, *SEGMENT, tmp_path / "mismatch")
+    row = next(line for line in text.splitlines() if line.startswith("| unit sigma"))
+    model, simulated = (float(cell) for cell in row.strip("|").split("|")[1:])
+    assert simulated == pytest.approx(model, rel=POOLED_TOLERANCE)
+
+
+def test_the_command_refuses_a_unit_below_the_floor(capsys):
+    assert cli.main(["mismatch", "--unit", "1.999", "--segment", "0.35", "10", "--limits", str(LIMITS)]) == 1
+    output = capsys.readouterr()
+    assert output.out == "" and "below the 2 um floor" in output.err
+
+
+def test_the_command_refuses_an_unknown_corner(capsys):
+    assert cli.main(["mismatch", "--unit", "2", "--segment", "0.35", "10", "--corner", "nowhere", "--limits", str(LIMITS)]) == 1
+    assert "has no corner nowhere" in capsys.readouterr().err

@@ -4,7 +4,7 @@ import sys
 
 import yaml
 
-from gumsar_sizer import __version__, charge, kit, netlist, spice
+from gumsar_sizer import __version__, charge, cost, kit, netlist, spice
 
 
 class CommandError(Exception):
@@ -43,6 +43,15 @@ def run_kit(arguments):
     print(kit.report(found, corners, tables), end="")
 
 
+def run_mismatch(arguments):
+    found = kit.Kit(arguments.kit, arguments.pdk_root)
+    corner = next((c for c in kit.corners(arguments.limits) if c.name == arguments.corner), None)
+    if corner is None:
+        raise CommandError(f"{arguments.limits} has no corner {arguments.corner}")
+    folder = arguments.spice if arguments.spice else None
+    print(cost.report(found, corner, arguments.unit, *arguments.segment, folder), end="")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="gumsar-sizer")
     top.add_argument("--version", action="version", version=f"%(prog)s {__version__}")
@@ -70,6 +79,17 @@ def parser():
     command.add_argument("--cache", default="build/kit", help="folder of the ngspice runs and the cached tables")
     command.add_argument("--quiet", action="store_true", help="no progress lines")
     command.set_defaults(run=run_kit)
+
+    command = commands.add_parser("mismatch", help="print the mismatch model's figures for a unit and a string segment")
+    command.add_argument("--unit", type=float, required=True, help="side of the square MIM unit in um")
+    command.add_argument("--segment", type=float, nargs=2, metavar=("W", "L"), required=True,
+                         help="width and length of a string segment in um")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--kit", default=kit.KIT)
+    command.add_argument("--pdk-root", default=None, help="default: $PDK_ROOT")
+    command.add_argument("--limits", default=kit.LIMITS, help="the limits file whose corners are used")
+    command.add_argument("--spice", metavar="FOLDER", help="also run the ngspice mismatch deck in this folder")
+    command.set_defaults(run=run_mismatch)
     return top
 
 
@@ -77,7 +97,7 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
         arguments.run(arguments)
-    except (CommandError, charge.ChargeError, kit.KitError, spice.SpiceError, OSError, RuntimeError, ValueError, yaml.YAMLError) as error:
+    except (CommandError, charge.ChargeError, cost.CostError, kit.KitError, spice.SpiceError, OSError, RuntimeError, ValueError, yaml.YAMLError) as error:
         print(f"gumsar-sizer {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

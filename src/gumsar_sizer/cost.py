@@ -376,3 +376,33 @@ def spice_draws(kit, corner, side, segment_w, segment_l, folder, arrays=SPICE_AR
     if np.any(real <= 0):
         raise CostError(f"{folder}: a segment carries no real current")
     return groups, 1 / real
+
+
+FIGURE_NAMES = {"unit_sigma": ("unit sigma", "%", 100), "segment_sigma": ("segment sigma", "%", 100),
+                "offset_sigma_lsb": ("sigma of 256 C16/C1 - 128", "LSB", 1),
+                "dnl_sigma_lsb": (f"sigma of DNL({MAJOR_CODE})", "LSB", 1),
+                "transition_sigma_lsb": (f"sigma of e({MAJOR_CODE})", "LSB", 1)}
+
+
+def report(kit, corner, side, segment_w, segment_l, folder=None):
+    """The model's figures for a unit and a string segment, beside those of an ngspice mismatch run when a folder is
+    given, and the spread of the worst of 20 samples."""
+    found = mismatch_cost(kit, corner, side, segment_w, segment_l)
+    model = model_figures(found["unit_sigma"], segment(kit, corner, segment_w, segment_l))
+    simulated = sample_figures(*spice_draws(kit, corner, side, segment_w, segment_l, folder)) if folder else None
+    lines = [f"mismatch of a {side:g} um unit and a {segment_w:g} by {segment_l:g} um string segment at {corner.name}", ""]
+    if simulated:
+        lines += [f"| figure | model | ngspice, {SPICE_ARRAYS} arrays, seed {SPICE_SEED} |", "|---|---|---|"]
+    else:
+        lines += ["| figure | model |", "|---|---|"]
+    for name, (text, unit, scale) in FIGURE_NAMES.items():
+        row = f"| {text} ({unit}) | {model[name] * scale:.4f} |"
+        lines.append(row + (f" {simulated[name] * scale:.4f} |" if simulated else ""))
+    spread = found["monte_carlo"]
+    lines += ["", f"worst of {spread['samples']} samples over {spread['draws']} draws, seed {spread['seed']}", "",
+              "| figure (LSB) | 1 % | 50 % | 99 % |", "|---|---|---|---|"]
+    for name, text in (("dnl_lsb", "largest DNL magnitude"), ("inl_lsb", "largest INL magnitude"),
+                       ("offset_lsb", "magnitude of 256 C16/C1 - 128")):
+        points = spread[name]
+        lines.append(f"| {text} | {points['p1']:.3f} | {points['p50']:.3f} | {points['p99']:.3f} |")
+    return "\n".join(lines) + "\n"

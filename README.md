@@ -10,6 +10,7 @@ gumsar-sizer sizes an 8-bit charge-redistribution SAR ADC on SKY130 for least la
 | `make test` | creates the Python environment in .venv, runs the unit tests, the build and sign-off (this is what .ci/run calls) |
 | `make netlist` | rewrites the committed netlists in netlist/ from design/sizes.yaml |
 | `gumsar-sizer derive` | prints the charge equations of the array and the successive approximation of 0.6 VREF (`--fraction` for another input) |
+| `gumsar-sizer mismatch --unit 2 --segment 0.35 10` | prints the mismatch model's figures for a MIM unit and a string segment at a corner, and with `--spice FOLDER` those of an ngspice mismatch run of kit devices beside them |
 | `gumsar-sizer kit` | reads the kit's model files and Magic's generator limits, runs the short ngspice characterisation of the 3.3 V transistors (cached in build/kit) and prints the figures at each corner of the limits file |
 | `make clean` | removes build/ |
 
