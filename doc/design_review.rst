@@ -21,12 +21,12 @@ First review
      - With the DAC at mid-scale the ideal flip lies at VREF C16/C1, so the offset figure also contains the mismatch of the 16Cu group against the 32Cu input capacitor. A comparator without offset already reads about 0.34 LSB worst of 20 samples with 1 um units, and about 0.18 LSB with 2 um units.
      - offset row fails
      - The locked definition is kept. The budget gives 0.1 LSB to the array term and 0.1 LSB to the comparator, which puts the unit near 3 um, and the testbench also prints the comparator-only residual (Budgets).
-     - Offset testbench at 20 samples, rows offset, offset_corners, comparator_residual and comparator_residual_corners. The sizer unit test of the C16/C1 term is not built yet (step 2).
+     - Offset testbench at 20 samples, rows offset, offset_corners, comparator_residual and comparator_residual_corners. The unit tests of the mismatch models hold the C16/C1 term at 0.086 LSB standard deviation for 2.00 um units, with a median worst of 20 samples of 0.18 LSB, and compare it with an ngspice mismatch run of kit units (section Mismatch models of *Sizing*).
    * - R2
      - Magic's generator for cap_mim_m3_1 raises any side below 2.00 um to 2.00 um and only prints a message. A sizer that searches down to the 1 um rule minimum would netlist one size and draw another, and at 1 um the worst DNL of 20 samples is about 0.40 LSB.
      - LVS fails, DNL budget exceeded
      - The unit has a floor of 2.00 um in the sizer and the floorplan. Mismatch is judged as the worst of 254 codes in each of 20 samples (Budgets).
-     - The unit capacitor in design/sizes.yaml is 3.0 um, above the floor. The sizer floor test and the lvs of capdac are not built yet (steps 2 and 3).
+     - The unit capacitor in design/sizes.yaml is 3.0 um, above the floor. The mismatch models read the floor from Magic's generator and refuse a unit of 1.999 um while they accept 2.00 um, and their unit test holds the major-carry step DNL(127) at 0.099 LSB standard deviation for 2.00 um units (section Mismatch models of *Sizing*). The lvs of capdac is not built yet (step 3).
    * - R3
      - Opening a minimum auto-zero switch on 200 fF moves X by about 2.6 mV (0.53 LSB). The first stage needs about 170 ns to pass that step to its output, so a release only a few gate delays later leaves stage 2 holding under 1 % of it, and 0.6 VREF converts to 154.
      - offset and code_0p6 rows fail
