@@ -312,6 +312,21 @@ def test_cgg_equals_the_gate_current_of_an_ac_run(found, corners, tables, tmp_pa
     assert table["columns"]["cgg"][index][k] == pytest.approx(measured, rel=0.02)
 
 
+def test_gds_equals_the_slope_of_a_drain_sweep(found, corners, tables, tmp_path):
+    corner = corners[0]
+    table = tables["op"]["nfet"]["tt"]
+    index = table["lengths"].index(1.0)
+    k = table["vgs"].index(min(table["vgs"], key=lambda v: abs(v - 1.5)))
+    step = 0.01
+    deck = "\n".join([
+        "* output conductance of nfet", found.header(corner), "vd d 0 {vdd/2}", f"vg g 0 {table['vgs'][k]:g}",
+        f"xm d g 0 0 {kit.NFET} w={kit.TABLE_WIDTH:g} l=1", ".control",
+        f"dc vd {corner.vdd / 2 - step:g} {corner.vdd / 2 + step:g} {step:g}", "let low = -i(vd)[0]",
+        "let high = -i(vd)[2]", f"let gds = (high - low)/{2 * step:g}", "print gds", ".endc", ".end"])
+    measured = spice.values(spice.run(deck, tmp_path), ["gds"])["gds"]
+    assert table["columns"]["gds"][index][k] == pytest.approx(measured, rel=0.03)
+
+
 @pytest.mark.parametrize("device", ["nfet", "pfet"])
 def test_fitted_threshold_mismatch_matches_the_kit(found, corners, tables, device):
     fitted = tables["mismatch"][device]
@@ -332,6 +347,19 @@ def test_a_changed_model_file_misses_the_cache(copy, corners):
     path = models / "parameters_fet_tt.spice"
     path.write_text(path.read_text() + "\n* changed\n")
     assert kit.Kit(root=root).fingerprint(corners) != before
+
+
+def test_a_changed_sweep_misses_the_cache(found, corners, tmp_path, monkeypatch):
+    kit.characterise(found, corners, tmp_path, progress=False)
+    monkeypatch.setattr(kit, "TABLE_LENGTHS", (0.5, 1.0))
+    changed = kit.characterise(found, corners, tmp_path, progress=False)
+    assert changed["op"]["nfet"]["tt"]["lengths"] == [0.5, 1.0]
+    assert len(list(tmp_path.glob("*.json"))) == 2
+
+
+def test_no_corners_fails(found, tmp_path):
+    with pytest.raises(kit.KitError, match="no corners"):
+        kit.characterise(found, [], tmp_path, progress=False)
 
 
 def test_a_garbled_cache_is_run_again(found, corners, tmp_path):

@@ -89,3 +89,7 @@ def test_results_keep_the_order_of_the_jobs():
 def test_progress_is_shown_on_stderr(capsys):
     spice.run_all([lambda: 1, lambda: 2], label="test")
     assert "test: 2 of 2 runs done" in capsys.readouterr().err
+
+
+def test_values_match_names_in_any_case():
+    assert spice.values("Half = 1\n", ["HALF"]) == {"half": 1.0}

@@ -451,12 +451,15 @@ class Kit:
         found[RES] = {"widths": sorted(widths), "lmin": number(self.generator(f"{RES}_0p35"), "lmin", RES, self.magic)}
         return found
 
-    def fingerprint(self, corners_used):
+    def fingerprint(self, corners_used, decks=()):
+        """A short digest of the corners, of every model file their decks include and of the decks themselves."""
         digest = hashlib.sha256()
         for corner in corners_used:
             digest.update(repr(corner).encode())
             for path in self.files(corner):
                 digest.update(path.read_bytes())
+        for deck in decks:
+            digest.update(deck.encode())
         return digest.hexdigest()[:16]
 
 
@@ -591,10 +594,16 @@ def threshold_mismatch(kit, corner, device, folder):
 
 
 def characterise(kit, corners_used, folder="build/kit", executor=None, progress=True):
-    """Operating-point tables at every corner and threshold mismatch at the first, cached by the kit's files."""
+    """Operating-point tables at every corner and threshold mismatch at the typical one, cached by the kit's files and
+    the decks."""
     corners_used = list(corners_used)
+    if not corners_used:
+        raise KitError("no corners to characterise")
+    typical = next((corner for corner in corners_used if corner.process == "tt"), corners_used[0])
     folder = Path(folder)
-    cache = folder / f"{kit.name}-{kit.fingerprint(corners_used)}.json"
+    decks = [op_deck(kit, corner, device)[0] for corner in corners_used for device in DEVICES]
+    decks += [mismatch_deck(kit, typical, device)[0] for device in DEVICES]
+    cache = folder / f"{kit.name}-{kit.fingerprint(corners_used, decks)}.json"
     if cache.is_file():
         try:
             return json.loads(cache.read_text())
@@ -606,7 +615,6 @@ def characterise(kit, corners_used, folder="build/kit", executor=None, progress=
             run = folder / "runs" / f"op_{device}_{corner.name}"
             jobs.append(lambda corner=corner, device=device, run=run: op_table(kit, corner, device, run))
             keys.append(("op", device, corner.name))
-    typical = corners_used[0]
     for device in DEVICES:
         run = folder / "runs" / f"mismatch_{device}_{typical.name}"
         jobs.append(lambda device=device, run=run: threshold_mismatch(kit, typical, device, run))

@@ -51,10 +51,12 @@ def run(deck, folder, name="run"):
 
 def values(log, names):
     """The last value printed as 'name = number' for each of names; a missing or non-finite value fails."""
+    names = [name.lower() for name in names]
+    wanted = set(names)
     found = {}
     for line in log.splitlines():
         match = VALUE.match(line)
-        if match and match[1].lower() in names:
+        if match and match[1].lower() in wanted:
             try:
                 number = float(match[2])
             except ValueError:

@@ -74,9 +74,9 @@ Magic's generator for cap_mim_m3_1 draws sides from 2.00 um to 30 um and silentl
 
 ### Transistor tables
 
-For nfet_g5v0d10v5 and pfet_g5v0d10v5 at each corner, one dc sweep of |VGS| from 0 to VDD in 50 mV steps, with |VDS| at VDD/2 and the bulk on the source, records ID, gm, gds, Cgg and VT of devices 10 um wide and 0.5, 1, 2 and 4 um long. Six such runs and the two threshold-mismatch runs make up the characterisation. Each runs one ngspice thread in a folder of its own under build/kit/runs, and the results are cached in build/kit as one JSON file named after a fingerprint of the corners and of every model file that the decks include. A changed model file therefore misses the cache. A run that fails leaves no cache and no printed figures behind, and a missing or garbled model file or a kit that is not installed stops the command with one line that names it.
+For nfet_g5v0d10v5 and pfet_g5v0d10v5 at each corner, one dc sweep of |VGS| from 0 to VDD in 50 mV steps, with |VDS| at VDD/2 and the bulk on the source, records ID, gm, gds, Cgg and VT of devices 10 um wide and 0.5, 1, 2 and 4 um long. Six such runs and the two threshold-mismatch runs at the typical corner make up the characterisation. Each runs one ngspice thread in a folder of its own under build/kit/runs, and the results are cached in build/kit as one JSON file named after a fingerprint of the corners, of the decks and of every model file that the decks include. A changed model file or sweep therefore misses the cache. A run that fails leaves no cache and no printed figures behind, and a missing or garbled model file or a kit that is not installed stops the command with one line that names it.
 
-The unit tests compare the tables at tt with a second reading: gm against the slope of ID in the same sweep (within 5 % over the upper half of the sweep), Cgg of the 1 um devices against the gate current of an ac run (within 2 %), and VT of the 4 um devices against the extrapolated square law (within 0.15 V).
+The unit tests compare the tables at tt with a second reading: gm against the slope of ID in the same sweep (within 5 % over the upper half of the sweep), gds of the 1 um nfet against the slope of a drain sweep (within 3 %), Cgg of the 1 um devices against the gate current of an ac run (within 2 %), and VT of the 4 um devices against the extrapolated square law (within 0.15 V).
 
 | Device | Corner | L (um) | VT (V) | gm/ID (1/V) | gm/gds | Cgg (fF/um) |
 |---|---|---|---|---|---|---|
