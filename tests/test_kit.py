@@ -203,12 +203,24 @@ def test_the_copy_reads_as_the_kit(copy, corners):
     assert kit.Kit(root=root).mim(corners[0]) == kit.Kit().mim(corners[0])
 
 
-def test_a_garbled_parameter_names_its_file(copy, corners):
+@pytest.mark.parametrize("stem, old, new, says, figure", [
+    ("parameters_cap_nom.spice", ".param sw_cap_mim_ca = {2e-15+corner_factor*0.0}",
+     ".param sw_cap_mim_ca = {2e-15+corner_factor*}", "parameters_cap_nom.spice:.*cannot read", "mim"),
+    ("models_capacitors.spice", f".ends {kit.MIM}\n", "", "has no .ends", "unit"),
+    ("models_global.spice", "sw_mm_cmim", "sw_mm_renamed", "sw_mm_cmim is not defined", "mim"),
+    ("models_resistors.spice", "rbody rb r1 rbody_model", "rbody rb r1 no_model", "is not a sheet resistor", "segment"),
+])
+def test_a_damaged_model_file_names_the_fault(copy, corners, stem, old, new, says, figure):
     root, models = copy
-    path = models / "parameters_cap_nom.spice"
-    path.write_text(path.read_text().replace(".param sw_cap_mim_ca = {2e-15+corner_factor*0.0}", ".param sw_cap_mim_ca = {2e-15+corner_factor*}"))
-    with pytest.raises(kit.KitError, match="parameters_cap_nom.spice:.*cannot read"):
-        kit.Kit(root=root).mim(corners[0])
+    path = models / stem
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    damaged = kit.Kit(root=root)
+    reads = {"mim": lambda: damaged.mim(corners[0]), "unit": lambda: damaged.mim_capacitance(corners[0], 3, 3),
+             "segment": lambda: damaged.resistance(corners[0], 0.35, 10)}
+    with pytest.raises(kit.KitError, match=says):
+        reads[figure]()
 
 
 def test_a_missing_model_file_fails(copy, corners):
@@ -216,22 +228,6 @@ def test_a_missing_model_file_fails(copy, corners):
     (models / "models_capacitors.spice").unlink()
     with pytest.raises(kit.KitError, match="models_capacitors.spice, which is missing"):
         kit.Kit(root=root).mim_capacitance(corners[0], 3, 3)
-
-
-def test_a_subcircuit_without_its_end_fails(copy, corners):
-    root, models = copy
-    path = models / "models_capacitors.spice"
-    path.write_text(path.read_text().replace(f".ends {kit.MIM}\n", "", 1))
-    with pytest.raises(kit.KitError, match="has no .ends"):
-        kit.Kit(root=root).mim_capacitance(corners[0], 3, 3)
-
-
-def test_a_lost_parameter_fails(copy, corners):
-    root, models = copy
-    path = models / "models_global.spice"
-    path.write_text(path.read_text().replace("sw_mm_cmim", "sw_mm_renamed"))
-    with pytest.raises(kit.KitError, match="sw_mm_cmim is not defined"):
-        kit.Kit(root=root).mim(corners[0])
 
 
 def test_binary_junk_in_a_model_file_fails(copy, corners):
