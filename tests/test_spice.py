@@ -1,4 +1,5 @@
 import threading
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -93,3 +94,19 @@ def test_progress_is_shown_on_stderr(capsys):
 
 def test_values_match_names_in_any_case():
     assert spice.values("Half = 1\n", ["HALF"]) == {"half": 1.0}
+
+
+def test_every_job_ends_before_a_failure_of_any_kind_is_raised():
+    finished = []
+
+    def failing():
+        raise KeyError("lost")
+
+    def later():
+        finished.append(True)
+        return 1
+
+    with ThreadPoolExecutor(max_workers=1) as executor:
+        with pytest.raises(KeyError, match="lost"):
+            spice.run_all([failing, later], executor, progress=False)
+        assert finished == [True]

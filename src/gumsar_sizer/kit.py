@@ -8,15 +8,12 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from gumsar_sizer import spice
+from gumsar_sizer import netlist, spice
 
 KIT = "sky130A"
 LIMITS = "signoff/sar_adc.limits.toml"
 
-NFET = "sky130_fd_pr__nfet_g5v0d10v5"
-PFET = "sky130_fd_pr__pfet_g5v0d10v5"
-MIM = "sky130_fd_pr__cap_mim_m3_1"
-RES = "sky130_fd_pr__res_high_po"
+NFET, PFET, MIM, RES = (netlist.MODELS[kind][0] for kind in ("nfet", "pfet", "mim", "res"))
 DEVICES = {"nfet": NFET, "pfet": PFET}
 
 # the passive corners that the kit pairs with each transistor corner, by the names of its files
@@ -526,9 +523,6 @@ class Table:
     lengths: tuple
     vgs: list
     columns: dict = field(default_factory=dict)
-
-    def at(self, output, length):
-        return self.columns[output][self.lengths.index(length)]
 
 
 def op_table(kit, corner, device, folder):

@@ -112,7 +112,7 @@ def run_all(jobs, executor=None, label="ngspice", progress=True):
         for count, future in enumerate(futures, start=1):
             try:
                 results.append(future.result())
-            except (SpiceError, OSError, ValueError) as error:
+            except Exception as error:
                 failure = failure or error
                 results.append(None)
             if progress and len(jobs) > 1:
