@@ -1,11 +1,11 @@
 SIZES := design/sizes.yaml
-CELLS := comparator
+CELLS := comparator capdac
 CONFIGS := signoff/sar_adc.toml
 
 VENV := .venv
 PYTHON ?= $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 SIGNOFF ?= signoff
-SOURCES := $(wildcard src/gumsar_sizer/*.py)
+SOURCES := $(shell find src/gumsar_sizer -name "*.py")
 
 # the tool runs from src, not from the editable install, so that a patched copy of the project builds from its own sources
 SIZER = PYTHONPATH=src $(PYTHON) -m gumsar_sizer

@@ -6,7 +6,8 @@ import pytest
 import sympy as sp
 import yaml
 
-from gumsar_sizer import charge, cli, cost, kit, spice
+from gumsar_sizer import cli, kit, spice
+from gumsar_sizer.sizer import charge, cost
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff/sar_adc.limits.toml"
@@ -230,7 +231,7 @@ def typical():
 
 
 def unit_side():
-    return float(yaml.safe_load(SIZES.read_text())["comparator"]["unit_cap_um"])
+    return float(yaml.safe_load(SIZES.read_text())["capdac"]["unit_um"])
 
 
 def bench(title, corner, copies, cp=0.0):

@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gumsar_sizer import cli, cost, kit
+from gumsar_sizer import cli, kit
+from gumsar_sizer.sizer import cost
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "sar_adc.limits.toml"

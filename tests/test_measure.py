@@ -3,6 +3,8 @@ import math
 import pytest
 
 from gumsar_sizer import measure
+from gumsar_sizer.measure import __main__ as command
+from gumsar_sizer.measure import comparator as bench
 
 VREF = 3.0
 LSB = VREF / 256
@@ -31,27 +33,27 @@ def write(tmp_path, lines, span=(0.0, VREF)):
 
 
 def test_offset_finds_the_flip(tmp_path):
-    figures = measure.offset(write(tmp_path, bisection_log(1.5 + 0.2 * LSB)))
+    figures = bench.offset(write(tmp_path, bisection_log(1.5 + 0.2 * LSB)))
     assert figures["flip_found"] == 1
     assert figures["residual_lsb"] == pytest.approx(0.2, abs=0.01)
     assert figures["comp_residual_lsb"] == pytest.approx(0.0, abs=0.01)
 
 
 def test_offset_below_mid_scale_reads_positive(tmp_path):
-    figures = measure.offset(write(tmp_path, bisection_log(1.5 - 0.3 * LSB)))
+    figures = bench.offset(write(tmp_path, bisection_log(1.5 - 0.3 * LSB)))
     assert figures["residual_lsb"] == pytest.approx(0.3, abs=0.01)
 
 
 def test_comparator_residual_apart_from_the_array(tmp_path):
     log = bisection_log(1.5 + 0.5 * LSB, x_zero=1.5 + 0.4 * LSB)
-    figures = measure.offset(write(tmp_path, log))
+    figures = bench.offset(write(tmp_path, log))
     assert figures["residual_lsb"] == pytest.approx(0.5, abs=0.01)
     assert figures["comp_residual_lsb"] == pytest.approx(0.1, abs=0.01)
 
 
 @pytest.mark.parametrize("threshold, end", [(-1.0, 0.0), (4.0, VREF)])
 def test_no_flip_gives_the_distance_to_the_range_end(tmp_path, threshold, end):
-    figures = measure.offset(write(tmp_path, bisection_log(threshold)))
+    figures = bench.offset(write(tmp_path, bisection_log(threshold)))
     assert figures["flip_found"] == 0
     assert figures["flip_v"] == end
     assert figures["residual_lsb"] == pytest.approx(128)
@@ -62,11 +64,11 @@ def test_decision_level_just_either_side_of_half_supply(tmp_path):
     lines = bisection_log(1.5 + 0.2 * LSB)
     first = lines[0].split()
     first[5] = str(1.65 - 1e-3)
-    below = measure.offset(write(tmp_path, [" ".join(first)] + lines[1:]))
+    below = bench.offset(write(tmp_path, [" ".join(first)] + lines[1:]))
     assert below["flip_found"] == 1
     first[5] = str(1.65 + 1e-3)
     with pytest.raises(measure.MeasureError, match="does not follow the bisection"):
-        measure.offset(write(tmp_path, [" ".join(first)] + lines[1:]))
+        bench.offset(write(tmp_path, [" ".join(first)] + lines[1:]))
 
 
 def test_trial_just_off_the_bisection_fails(tmp_path):
@@ -74,10 +76,10 @@ def test_trial_just_off_the_bisection_fails(tmp_path):
     words = lines[3].split()
     inside = float(words[3]) + 1e-6
     words[3] = f"{inside:.10g}"
-    measure.offset(write(tmp_path, lines[:3] + [" ".join(words)] + lines[4:]))
+    bench.offset(write(tmp_path, lines[:3] + [" ".join(words)] + lines[4:]))
     words[3] = f"{inside + 1e-4:.10g}"
     with pytest.raises(measure.MeasureError, match="does not follow the bisection"):
-        measure.offset(write(tmp_path, lines[:3] + [" ".join(words)] + lines[4:]))
+        bench.offset(write(tmp_path, lines[:3] + [" ".join(words)] + lines[4:]))
 
 
 def test_x_return_uses_trials_just_inside_the_linear_span(tmp_path):
@@ -97,7 +99,7 @@ def test_x_rising_with_the_input_fails(tmp_path):
         words[4] = str(-float(words[4]))
         flipped.append(" ".join(words))
     with pytest.raises(measure.MeasureError, match="wrong way round"):
-        measure.offset(write(tmp_path, flipped))
+        bench.offset(write(tmp_path, flipped))
 
 
 @pytest.mark.parametrize("text, message", [
@@ -114,21 +116,21 @@ def test_garbled_offset_logs_fail(tmp_path, text, message):
     path = tmp_path / "run.log"
     path.write_text(text + "\n")
     with pytest.raises(measure.MeasureError, match=message):
-        measure.offset(path)
+        bench.offset(path)
 
 
 def test_missing_log_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="no such log"):
-        measure.offset(tmp_path / "absent.log")
-    assert measure.main(["offset", str(tmp_path / "absent.log")]) == 1
+        bench.offset(tmp_path / "absent.log")
+    assert command.main(["offset", str(tmp_path / "absent.log")]) == 1
 
 
 def test_unknown_bench_is_refused():
-    assert measure.main(["weights"]) == 2
+    assert command.main(["nobench"]) == 2
 
 
 def test_main_prints_figures(tmp_path, capsys):
-    assert measure.main(["offset", str(write(tmp_path, bisection_log(1.5 + 0.2 * LSB)))]) == 0
+    assert command.main(["offset", str(write(tmp_path, bisection_log(1.5 + 0.2 * LSB)))]) == 0
     assert "residual_lsb = " in capsys.readouterr().out
 
 
@@ -146,7 +148,7 @@ def release_log(design, sweep, tau1=40.0, tau2=30.0, gaps=(600, 450), probe=60.0
 
 
 def test_release_reports_design_and_sweep(tmp_path):
-    figures = measure.release(write(tmp_path, release_log(0.02, {100: 0.05, 1: 0.3})))
+    figures = bench.release(write(tmp_path, release_log(0.02, {100: 0.05, 1: 0.3})))
     assert figures["residual_lsb"] == pytest.approx(0.02, abs=0.01)
     assert figures["residual_100ns_lsb"] == pytest.approx(0.05, abs=0.01)
     assert figures["residual_1ns_lsb"] == pytest.approx(0.3, abs=0.01)
@@ -154,7 +156,7 @@ def test_release_reports_design_and_sweep(tmp_path):
 
 @pytest.mark.parametrize("tau1, tau2, ratio", [(40.0, 30.0, 15.0), (150.0, 30.0, 4.0), (40.0, 112.5, 4.0)])
 def test_release_spacing_ratio_takes_the_least(tmp_path, tau1, tau2, ratio):
-    figures = measure.release(write(tmp_path, release_log(0.02, {100: 0.05}, tau1, tau2)))
+    figures = bench.release(write(tmp_path, release_log(0.02, {100: 0.05}, tau1, tau2)))
     assert figures["tau1_ns"] == pytest.approx(tau1, rel=1e-3)
     assert figures["tau2_ns"] == pytest.approx(tau2, rel=1e-3)
     assert figures["spacing_ratio"] == pytest.approx(ratio, rel=1e-3)
@@ -162,12 +164,12 @@ def test_release_spacing_ratio_takes_the_least(tmp_path, tau1, tau2, ratio):
 
 @pytest.mark.parametrize("gaps, ratio", [((1000, 850), 25.0), ((850, 1000), 21.25), ((1000, 300), 10.0)])
 def test_release_spacing_ratio_uses_the_printed_spacings(tmp_path, gaps, ratio):
-    figures = measure.release(write(tmp_path, release_log(0.02, {}, 40.0, 30.0, gaps)))
+    figures = bench.release(write(tmp_path, release_log(0.02, {}, 40.0, 30.0, gaps)))
     assert figures["spacing_ratio"] == pytest.approx(ratio, rel=1e-3)
 
 
 def test_release_time_constant_uses_the_printed_probe_spacing(tmp_path):
-    figures = measure.release(write(tmp_path, release_log(0.02, {}, 40.0, 30.0, probe=25.0)))
+    figures = bench.release(write(tmp_path, release_log(0.02, {}, 40.0, 30.0, probe=25.0)))
     assert figures["tau1_ns"] == pytest.approx(40.0, rel=1e-3)
     assert figures["tau2_ns"] == pytest.approx(30.0, rel=1e-3)
 
@@ -176,19 +178,19 @@ def test_release_time_constant_uses_the_printed_probe_spacing(tmp_path):
 def test_release_without_a_spacing_fails(tmp_path, name):
     lines = [line for line in release_log(0.02, {}) if not line.startswith(name)]
     with pytest.raises(measure.MeasureError):
-        measure.release(write(tmp_path, lines))
+        bench.release(write(tmp_path, lines))
 
 
 @pytest.mark.parametrize("name", ["gap1_ns", "gap2_ns", "probe_ns"])
 def test_release_with_a_spacing_of_zero_fails(tmp_path, name):
     lines = [f"{name} = 0" if line.startswith(name) else line for line in release_log(0.02, {})]
     with pytest.raises(measure.MeasureError):
-        measure.release(write(tmp_path, lines))
+        bench.release(write(tmp_path, lines))
 
 
 def test_release_spacing_ratio_just_either_side_of_five(tmp_path):
-    below = measure.release(write(tmp_path, release_log(0.02, {}, 120.2, 30.0)))["spacing_ratio"]
-    above = measure.release(write(tmp_path, release_log(0.02, {}, 119.8, 30.0)))["spacing_ratio"]
+    below = bench.release(write(tmp_path, release_log(0.02, {}, 120.2, 30.0)))["spacing_ratio"]
+    above = bench.release(write(tmp_path, release_log(0.02, {}, 119.8, 30.0)))["spacing_ratio"]
     assert below < 5 < above
 
 
@@ -197,26 +199,26 @@ def test_release_stage_that_does_not_settle_fails(tmp_path, values):
     lines = [line for line in release_log(0.02, {}) if not line.startswith("stage1_")]
     lines += [f"stage1_{c} = {value}" for c, value in zip("abc", values)]
     with pytest.raises(measure.MeasureError):
-        measure.release(write(tmp_path, lines))
+        bench.release(write(tmp_path, lines))
 
 
 def test_release_without_stage_samples_fails(tmp_path):
     lines = [line for line in release_log(0.02, {}) if not line.startswith("stage2_c")]
     with pytest.raises(measure.MeasureError, match="no value for stage2_c"):
-        measure.release(write(tmp_path, lines))
+        bench.release(write(tmp_path, lines))
 
 
 def test_release_without_design_series_fails(tmp_path):
     lines = [line for line in release_log(0.02, {100: 0.05}) if " design " not in line]
     with pytest.raises(measure.MeasureError, match="expected the series design"):
-        measure.release(write(tmp_path, lines))
+        bench.release(write(tmp_path, lines))
 
 
 def test_bounds_outside_the_range_fail(tmp_path):
     lines = [line for line in release_log(0.02, {}) if not line.startswith(("trial", "bounds", "range"))]
     lines += bisection_log(1.5, steps=11, low=-0.1, high=0.5, series="design", bounds=True)
     with pytest.raises(measure.MeasureError, match="outside the input range"):
-        measure.release(write(tmp_path, lines))
+        bench.release(write(tmp_path, lines))
 
 
 def overdrive_log(high, low, mid=0.03):
@@ -230,7 +232,7 @@ def overdrive_log(high, low, mid=0.03):
 
 @pytest.mark.parametrize("high, low", [(0.05, -0.01), (-0.01, 0.05), (-0.05, 0.01)])
 def test_overdrive_takes_the_worse_shift_in_either_order(tmp_path, high, low):
-    figures = measure.overdrive(write(tmp_path, overdrive_log(high, low)))
+    figures = bench.overdrive(write(tmp_path, overdrive_log(high, low)))
     assert figures["residual_lsb"] == pytest.approx(0.05, abs=0.008)
     assert figures["high_lsb"] == pytest.approx(abs(high), abs=0.008)
     assert figures["low_lsb"] == pytest.approx(abs(low), abs=0.008)
@@ -240,21 +242,21 @@ def test_overdrive_takes_the_worse_shift_in_either_order(tmp_path, high, low):
 def test_overdrive_needs_every_series(tmp_path):
     lines = [line for line in overdrive_log(0.01, 0.02) if " low " not in line]
     with pytest.raises(measure.MeasureError, match="expected the series mid, high, low"):
-        measure.overdrive(write(tmp_path, lines))
+        bench.overdrive(write(tmp_path, lines))
 
 
 def test_overdrive_without_a_flip_fails(tmp_path):
     lines = [line for line in overdrive_log(0.01, 0.02) if " high " not in line]
     lines += bisection_log(200 * LSB, steps=9, low=190 * LSB, high=194 * LSB, series="high", bounds=True)
     with pytest.raises(measure.MeasureError, match="no flip in the series high"):
-        measure.overdrive(write(tmp_path, lines))
+        bench.overdrive(write(tmp_path, lines))
 
 
 @pytest.mark.parametrize("values, least", [((4.0, 4.5, 0.1), 0.1), ((0.1, 4.5, 4.0), 0.1), ((4.5, 0.1, 4.0), 0.1)])
 def test_startup_takes_the_least_current(tmp_path, values, least):
     path = tmp_path / "run.log"
     path.write_text("".join(f"{name} = {value}\n" for name, value in zip(("fast_ua", "slow_ua", "held_ua"), values)))
-    assert measure.startup(path)["supply_ua"] == least
+    assert bench.startup(path)["supply_ua"] == least
 
 
 @pytest.mark.parametrize("text", ["fast_ua = 4.0\nslow_ua = 4.1\n", "fast_ua = 4.0\nslow_ua = 4.1\nheld_ua = fail\n"])
@@ -262,7 +264,7 @@ def test_startup_missing_or_garbled_value_fails(tmp_path, text):
     path = tmp_path / "run.log"
     path.write_text(text)
     with pytest.raises(measure.MeasureError):
-        measure.startup(path)
+        bench.startup(path)
 
 
 def memory_log(zero, one):
@@ -274,32 +276,32 @@ def memory_log(zero, one):
 
 @pytest.mark.parametrize("zero, one", [(0.02, 0.10), (0.10, 0.02), (-0.04, 0.04)])
 def test_memory_is_the_shift_between_previous_decisions(tmp_path, zero, one):
-    figures = measure.memory(write(tmp_path, memory_log(zero, one)))
+    figures = bench.memory(write(tmp_path, memory_log(zero, one)))
     assert figures["shift_lsb"] == pytest.approx(abs(one - zero), abs=0.01)
     assert figures["signed_shift_lsb"] == pytest.approx(one - zero, abs=0.01)
 
 
 @pytest.mark.parametrize("one, passes", [(0.05, True), (0.08, False)])
 def test_memory_around_its_limit(tmp_path, one, passes):
-    figures = measure.memory(write(tmp_path, memory_log(0.0, one)))
+    figures = bench.memory(write(tmp_path, memory_log(0.0, one)))
     assert (figures["shift_lsb"] <= 0.0625) is passes
 
 
 def test_memory_needs_both_series(tmp_path):
     lines = [line for line in memory_log(0.0, 0.05) if " one " not in line]
     with pytest.raises(measure.MeasureError, match="expected the series zero, one"):
-        measure.memory(write(tmp_path, lines))
+        bench.memory(write(tmp_path, lines))
 
 
 def test_memory_without_a_flip_fails(tmp_path):
     lines = [line for line in memory_log(0.0, 0.05) if " one " not in line]
     lines += bisection_log(200 * LSB, steps=11, low=120 * LSB, high=136 * LSB, series="one", bounds=True)
     with pytest.raises(measure.MeasureError, match="no flip in the series one"):
-        measure.memory(write(tmp_path, lines))
+        bench.memory(write(tmp_path, lines))
 
 
 def test_memory_garbled_line_fails(tmp_path):
     lines = memory_log(0.0, 0.05)
     lines[3] = lines[3].rsplit(" ", 1)[0] + " volts"
     with pytest.raises(measure.MeasureError):
-        measure.memory(write(tmp_path, lines))
+        bench.memory(write(tmp_path, lines))

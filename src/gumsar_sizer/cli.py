@@ -1,35 +1,22 @@
 import argparse
-import importlib
 import sys
 
-import yaml
-
-from gumsar_sizer import __version__, charge, cost, kit, netlist, spice
+from gumsar_sizer import __version__, cells, circuit, kit, spice
+from gumsar_sizer.sizer import charge, cost
 
 
 class CommandError(Exception):
     pass
 
 
-def load_layout():
-    try:
-        return importlib.import_module("gumsar_sizer.layout")
-    except ModuleNotFoundError as error:
-        if error.name != "gumsar_sizer.layout":
-            raise
-        raise CommandError("the layout generator gumsar_sizer.layout is missing from this tree") from None
-
-
 def run_netlist(arguments):
-    for path in netlist.write(arguments.sizes, arguments.out):
+    for path in cells.netlists(arguments.sizes, arguments.out):
         print(path)
 
 
 def run_layout(arguments):
-    layout = load_layout()
-    if not callable(getattr(layout, "build", None)):
-        raise CommandError("gumsar_sizer.layout has no build function")
-    layout.build(arguments.name, arguments.sizes, arguments.out)
+    floor = cells.build(arguments.name, arguments.sizes, arguments.out)
+    print(f"{floor.cell.name}: {floor.width:.2f} x {floor.height:.2f} um, {floor.area:.0f} um2")
 
 
 def run_derive(arguments):
@@ -63,7 +50,7 @@ def parser():
     command.set_defaults(run=run_netlist)
 
     command = commands.add_parser("layout", help="draw one cell and write its GDS")
-    command.add_argument("name")
+    command.add_argument("name", choices=list(cells.CELLS))
     command.add_argument("--sizes", default="design/sizes.yaml")
     command.add_argument("--out", default="build")
     command.set_defaults(run=run_layout)
@@ -97,7 +84,8 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
         arguments.run(arguments)
-    except (CommandError, charge.ChargeError, cost.CostError, kit.KitError, spice.SpiceError, OSError, RuntimeError, ValueError, yaml.YAMLError) as error:
+    except (CommandError, circuit.SizesError, charge.ChargeError, cost.CostError, kit.KitError, spice.SpiceError,
+            OSError, RuntimeError, ValueError) as error:
         print(f"gumsar-sizer {arguments.command}: {error}", file=sys.stderr)
         return 1
     return 0

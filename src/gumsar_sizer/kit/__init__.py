@@ -1,4 +1,5 @@
 import ast
+import functools
 import hashlib
 import json
 import math
@@ -8,12 +9,13 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from gumsar_sizer import netlist, spice
+from gumsar_sizer import spice
+from gumsar_sizer.kit.devices import MODELS
 
 KIT = "sky130A"
 LIMITS = "signoff/sar_adc.limits.toml"
 
-NFET, PFET, MIM, RES = (netlist.MODELS[kind][0] for kind in ("nfet", "pfet", "mim", "res"))
+NFET, PFET, MIM, RES = (MODELS[kind][0] for kind in ("nfet", "pfet", "mim", "res"))
 DEVICES = {"nfet": NFET, "pfet": PFET}
 
 # the passive corners that the kit pairs with each transistor corner, by the names of its files
@@ -439,13 +441,14 @@ class Kit:
             found[device] = {key: number(defaults, key, device, self.magic) for key in ("wmin", "lmin")}
             if device == MIM:
                 found[device].update({key: number(defaults, key, device, self.magic) for key in ("wmax", "lmax")})
-        widths = []
+        generators = {}
         text = self.magic.read_text(errors="replace")
         for stem in sorted(set(re.findall(rf"proc sky130::({RES}_\w+)_defaults", text))):
-            widths.append(number(self.generator(stem), "w", stem, self.magic))
-        if not widths:
+            generators[number(self.generator(stem), "w", stem, self.magic)] = stem
+        if not generators:
             raise KitError(f"{self.magic}: no generator for {RES}")
-        found[RES] = {"widths": sorted(widths), "lmin": number(self.generator(f"{RES}_0p35"), "lmin", RES, self.magic)}
+        found[RES] = {"widths": sorted(generators), "generators": dict(sorted(generators.items())),
+                      "lmin": number(self.generator(f"{RES}_0p35"), "lmin", RES, self.magic)}
         return found
 
     def fingerprint(self, corners_used, decks=()):
@@ -458,6 +461,12 @@ class Kit:
         for deck in decks:
             digest.update(deck.encode())
         return digest.hexdigest()[:16]
+
+
+@functools.cache
+def generator_limits(name=KIT, root=None):
+    """Kit.floors() of one kit, read once per process for the layout writers."""
+    return Kit(name, root).floors()
 
 
 def tcl_list(text, where):
