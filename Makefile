@@ -44,18 +44,15 @@ unit:
 	$(PYTHON) -m pytest || { status=$$?; \
 	  if [ $$status -eq 5 ]; then echo "pytest collected no tests" >&2; fi; exit $$status; }
 
-# every configuration runs before the verdicts are judged, so that each verdict is in the log
+# every configuration runs before the verdicts are judged, so that each verdict is in the log; signoff exits
+# with 0 for PASS and OPEN, 1 for FAIL and 2 for ERROR
 signoff:
-	@mkdir -p build; rm -f build/signoff-*.txt; failed=""; \
+	@mkdir -p build; rm -f build/signoff-*.txt build/signoff-*.status; failed=""; \
 	for config in $(CONFIGS); do \
-	  log=build/signoff-$$(basename $$config .toml).txt; \
-	  $(SIGNOFF) run $$config 2>&1 | tee $$log; \
-	  verdict=$$(tail -n 1 $$log | tr -d '\r'); \
-	  word=$$(printf '%s\n' "$$verdict" | awk '$$1 == "SIGNOFF" { sub(/:$$/, "", $$2); print $$2 }'); \
-	  case "$$word" in \
-	    PASS|OPEN) ;; \
-	    *) echo "$$config: no passing verdict, last line '$$verdict'" >&2; failed="$$failed $$config" ;; \
-	  esac; \
+	  name=build/signoff-$$(basename $$config .toml); \
+	  { $(SIGNOFF) run $$config 2>&1; echo $$? > $$name.status; } | tee $$name.txt; \
+	  status=$$(cat $$name.status); \
+	  if [ "$$status" != 0 ]; then echo "$$config: signoff exited with $$status" >&2; failed="$$failed $$config"; fi; \
 	done; \
 	test -z "$$failed"
 

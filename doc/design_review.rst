@@ -3,7 +3,7 @@ Design review
 
 The plan of the converter was reviewed before design work began. The findings are those of the document *Design review of the plan*, and each fix is now part of *gumsar-sizer architecture*, in the section given in brackets. Step numbers refer to the section *Order of work* of that document. A finding whose test belongs to a later step is shown as not built yet, with the step that adds it.
 
-The comparator testbenches run on the extracted comparator, with an input array of kit cap_mim_m3_1 devices placed in the testbench.
+The comparator testbenches run on the extracted comparator and the extracted capacitor array capdac.
 
 First review
 ------------
@@ -95,13 +95,53 @@ The second review worked four further cases, which were filed together as one is
      - Not built yet (dacsw and sar_logic, steps 3 and 5). The rule is carried on the pending list: the bottom plate of C1 is held from the first release to the last, the injection of that switch is budgeted, and a fast-moving input is converted at every corner.
    * - 2
      - No corner run tests a fine decision that comes straight after a large overdrive.
-     - The case held for the first schematic of the comparator: a short simulation, not kept in the repository, gave the wrong d6 decision at tt for an input 1/16 LSB below T(192) after the d7 trial. The comparator part is covered by the overdrive testbench and the rows comparator_overdrive, comparator_overdrive_tt_3v6, comparator_overdrive_ff_hot and comparator_overdrive_ss_cold (the shift of the fine decision after a 64 LSB overdrive). On the schematic a load line of its own for each stage and longer auto-zero switches for stages 2 and 3 brought the shift to 0.008 LSB at tt, but after extraction it was 0.22 LSB at tt and 0.45 LSB at ss_hot with -40 C. With smaller loads, no grounded capacitors on the inputs of stages 2 and 3 and diode-connected nfets in stages 1 and 2 (section Simulated figures of *Comparator*), the extracted cell meets three of the four rows in the sign-off run of commit cdfd188: 0.048 LSB at tt, 0.048 LSB at tt with 3.6 V and 0.021 LSB at ff_cold with 3.0 V and 125 C. At ss_hot with -40 C the shift is 0.175 LSB, since the start-up no longer feeds the bias there, and comparator_overdrive_ss_cold is on the pending list with that figure. With the benches at 125 kS/s, a bit cycle of 727 ns (sign-off run of commit 18f9812), the shift is 0.072 LSB at tt and at ff_cold, 0.079 LSB at tt with 3.6 V, 0.022 LSB at ff_cold with 3.0 V and 125 C and 0.222 LSB at ss_hot with -40 C,. A stage-1 load of 1 um by 0.9 um, whose narrow gate puts a quarter of the earlier gate-drain capacitance between o1 and its load line, and a latch driver whose sink is twice as wide brought it to 0.001 LSB at tt, 0.007 LSB at ff_cold, 0.008 LSB at tt with 3.6 V, 0.029 LSB at ff_cold with 3.0 V and 125 C and 0.047 LSB at ss_hot with -40 C in the sign-off run of commit 694d359, with 7.01 uA at ff_cold with 3.0 V and 125 C (section How the overdrive rows were met of *Comparator*), so all four rows are met. The converter part, T(64) and T(192) at every corner at 125 kS/s, is not built yet (step 6) and is on the pending list.
+     - The comparator part is covered by the overdrive testbench and the rows comparator_overdrive, comparator_overdrive_tt_3v6, comparator_overdrive_ff_hot and comparator_overdrive_ss_cold (the shift of the fine decision after a 64 LSB overdrive), all met (section Simulated figures of *Comparator*). The runs that led there are recorded in *Comparator variants and runs* under runs/. The converter part, T(64) and T(192) at every corner at 125 kS/s, is not built yet (step 6) and is on the pending list.
    * - 3
      - The offset row is never measured with the release timing of the converter itself.
      - Not built yet (step 6). On the pending list.
    * - 4
      - The duty cycle of the clock is not specified, although the latch instant may depend on it.
      - Not built yet (step 5). On the pending list.
+
+Review of the change to the sampling order
+------------------------------------------
+
+The findings are those of the section *Review of the change to the sampling order* of the document *Design review of the plan*. The testbenches of the comparator still drive the bottom plate of C1 from a source that follows VIN until the first trial, which is the earlier order, so none of these cases is exercised by the present rows. Each is built with the cell named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 12 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - With C1 floating when the first-stage auto-zero switch opens, X sees only Ctot - C1, so a switch charge of 1.2 fC is no longer stored exactly and leaves about 0.11 LSB referred to VIN. With 0.12 LSB of C16/C1 mismatch and 0.1 LSB of comparator residual the offset row reaches 0.34 LSB.
+     - breaks the offset row
+     - A half-size dummy switch on X in antiphase, or a smaller first-stage switch, and the first-stage switch opening at least five closed-loop time constants of stage 1 after the input switch.
+     - Not built yet. The input switch and the new order come with dacsw (rest of step 3), where the offset rows run with the extracted comparator, capdac and dacsw and comparator_residual is referred to VREF W(d7)/W(C1). On the pending list as plan:cell:dacsw and miss:review_moving_input.
+   * - D2
+     - At 10 cycles, an 800 ns period and 40 % to 60 % duty, the last release needs 450 ns before the d7 edge, and on clock edges alone the first-stage release would fall before the sample phase starts.
+     - breaks the release row at 10 cycles
+     - Each release falls on a clock edge or at the end of a delay that tracks the stage's time constant; on edges alone the sample phase has four cycles and a conversion 12.
+     - Not built yet. The phase generator of sar_logic (step 6) and its phase bench at both duty-cycle extremes at ss_hot. On the pending list as plan:cell:sar_logic and miss:review_duty_cycle.
+   * - D3
+     - Stage 1 sources at most its bias current when X must rise, so returning the charge of C1 after a 2.5 V step would take 1.2 us to 2.4 us, longer than the tracking window.
+     - can break converter_codes
+     - The comparator precharges X to vdd before stage 1 is closed, so that stage 1 only pulls X down through its input device (pre in the comparator netlist).
+     - The comparator part by the rows comparator_settling and comparator_settling_ss_cold. The step from 255.5 LSB to 0.5 LSB and back at ss_hot is not built yet; it comes with the convert bench of the converter (step 7), on the pending list as sar_adc:spec:code_0p6*.
+   * - D4
+     - The sample lags the input by the aperture delay of C1 over the conductance that holds X (19 ns to 39 ns), so at the largest slope of a 40 kHz sine the codes read 0.6 to 1.25 LSB low against the nominal sampling instant.
+     - false failure of a correct converter
+     - The codes of the sine are compared with a fitted sine of free amplitude, phase and offset, each within 1.5 LSB.
+     - Not built yet. The sine case of the convert bench (step 7), on the pending list as miss:review_moving_input.
+   * - D5
+     - At a 3 um unit the C16/C1 term has a standard deviation of 0.058 LSB, so its worst of 20 samples is 0.12 LSB at the median, above the 0.1 LSB line of the budget.
+     - offset row margin
+     - The budget carries 0.12 LSB for this term, and the sizer chooses between a unit of up to 3.8 um and a smaller first-stage injection.
+     - The unit tests test_offset_sigma_at_2um_and_3um and test_worst_of_20_offset_terms_at_1um_and_2um of the mismatch model, the 20-sample weights run of capdac (runs/capdac_weights.md), and the row offset, whose 20 samples now hold the mismatch of the extracted capdac. The choice of the unit is the sizer's search (plan:sizer:search).
 
 Findings of the first crossing runs
 -----------------------------------

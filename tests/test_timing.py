@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCHES = ROOT / "benches"
+BENCHES = ROOT / "benches" / "comparator"
 SCALE = {"n": 1e-9, "u": 1e-6}
 # the decks that test the comparator's bit trial and release, which must run at the converter's timing
 TRIAL_BENCHES = ("hold", "memory", "offset", "overdrive", "release", "xrange")

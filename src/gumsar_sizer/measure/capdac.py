@@ -1,4 +1,5 @@
 import os
+import re
 from pathlib import Path
 
 from gumsar_sizer.measure import MeasureError, number, printed
@@ -9,6 +10,7 @@ REFERENCE = "c1"
 
 # one unit is 8 LSB of VIN, since C1 of 32 units samples the input range of 256 LSB
 LSB_PER_UNIT = 8
+SUM_TOLERANCE = 1e-4
 
 
 def weights_from_steps(steps, vref):
@@ -21,9 +23,10 @@ def weights_from_steps(steps, vref):
     if any(steps[group] <= 0 for group in GROUPS):
         low = ", ".join(group for group in GROUPS if steps[group] <= 0)
         raise MeasureError(f"X did not rise when {low} rose; the array or the bench is wired the wrong way round")
+    # a passive array cannot move X by more than vref in all; the tolerance covers the printed digits
     total = sum(steps[group] for group in GROUPS)
-    if total >= vref:
-        raise MeasureError(f"the steps of X add up to {total:g} V, not less than vref of {vref:g} V")
+    if total > vref * (1 + SUM_TOLERANCE):
+        raise MeasureError(f"the steps of X add up to {total:g} V, more than vref of {vref:g} V")
     figures, worst = {}, None
     for group, units in GROUPS.items():
         weight = GROUPS[REFERENCE] * steps[group] / steps[REFERENCE]
@@ -58,14 +61,17 @@ def read_steps(log):
     return steps, printed(path, ["vref"])["vref"]
 
 
+SCALES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9,
+          "t": 1e12}
+SPICE_NUMBER = re.compile(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[afpnumkgt])?[a-z]*")
+
+
 def value(word):
-    """A SPICE number with its scale suffix, as the extractor writes capacitors."""
-    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
-    text = word.lower()
-    for suffix in ("meg", "f", "p", "n", "u", "m", "k", "g", "t"):
-        if text.endswith(suffix):
-            return float(text[:-len(suffix)]) * scales[suffix]
-    return float(text)
+    """A SPICE number with its scale suffix and any unit letters after it, as an extractor writes capacitors."""
+    match = SPICE_NUMBER.fullmatch(word.lower())
+    if not match:
+        raise ValueError(word)
+    return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
 
 
 def coupling(netlist, cell="capdac", top="x"):

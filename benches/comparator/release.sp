@@ -1,5 +1,4 @@
 * comparator-only residual against the spacing of the stage releases, and the time constants of the released stages
-.include input_array.spice
 .param vref=3.0 tcycle={tconvert/(nsample+8)}
 .include phases.inc
 
@@ -10,14 +9,15 @@ vin vin 0 1.5
 * mid-scale trial
 bc1 c1 0 v=v(vin)*(1-v(conv))
 bd7 d7 0 v=v(vref)*v(conv)
-xarray x c1 d7 0 0 0 0 plate 0 input_array
+xarray x c1 d7 0 0 0 0 plate 0 capdac
 
-* small steps of x through the lsb plate, 20 ns after the release of stages 1 and 2, for their time constants,
+* small steps of x through the lsb plate, tkick after the release of stages 1 and 2, for their time constants,
 * each sampled tprobe, 2 tprobe and 3 tprobe after its step
-.param tprobe=40n
+.param tprobe=40n tkick=20n
 .csparam t_probe={tprobe}
+.csparam t_kick={tkick}
 vprobe probe 0 0
-bplate plate 0 v=v(probe)*60m*(min(max((time-{trel1+20n})/2n,0),1)-min(max((time-{trel2+20n})/2n,0),1))
+bplate plate 0 v=v(probe)*60m*(min(max((time-{trel1+tkick})/tedge,0),1)-min(max((time-{trel2+tkick})/tedge,0),1))
 xdut vdd 0 x pre_n az1 az2 az3 clr lat out comparator
 
 .control
@@ -63,13 +63,13 @@ reset
 alter vin dc = 1.5
 alter vprobe dc = 1
 * sample instants: tprobe, 2 tprobe and 3 tprobe after each step
-let t = t_rel1 + 20n + t_probe
+let t = t_rel1 + t_kick + t_probe
 set t1a = "$&t"
 let t = t + t_probe
 set t1b = "$&t"
 let t = t + t_probe
 set t1c = "$&t"
-let t = t_rel2 + 20n + t_probe
+let t = t_rel2 + t_kick + t_probe
 set t2a = "$&t"
 let t = t + t_probe
 set t2b = "$&t"

@@ -1,5 +1,4 @@
 * fine decision of the comparator straight after a first trial 64 LSB to the other side, against one with no overdrive before it
-.include input_array.spice
 .param vref=3.0 tcycle={tconvert/(nsample+8)}
 .include phases.inc
 
@@ -13,7 +12,7 @@ vsecond second 0 pwl 0 0 {tconv+tcycle} 0 {tconv+tcycle+tedge} 1
 bc1 c1 0 v=v(vin)*(1-v(conv))
 bd7 d7 0 v=v(vref)*(v(conv)-v(second)*(1-v(keep)))
 bd6 d6 0 v=v(vref)*v(second)
-xarray x c1 d7 d6 0 0 0 0 0 input_array
+xarray x c1 d7 d6 0 0 0 0 0 capdac
 xdut vdd 0 x pre_n az1 az2 az3 clr lat out comparator
 
 .control

@@ -1,8 +1,8 @@
 * mean supply current of the comparator over whole conversions at 100 ks/s
-.include input_array.spice
 * a conversion of nsample cycles of sampling and eight bit cycles every 10 us
 .include timing.inc
 .param vref=3.0 period=10u tcycle={period/(nsample+8)}
+.csparam t_period={period}
 
 vsup vdd 0 {vdd}
 vvref vref 0 {vref}
@@ -24,12 +24,14 @@ blat lat 0 v={vdd}*v(strobe)*v(window)
 vswing swing 0 pulse(0 1 0 {tedge} {tedge} {tcycle} {2*tcycle})
 bc1 c1 0 v=v(vin)*(1-v(window))
 bd7 d7 0 v=v(vref)*v(swing)*v(window)
-xarray x c1 d7 0 0 0 0 0 0 input_array
+xarray x c1 d7 0 0 0 0 0 0 capdac
 xdut vdd 0 x pre_n az1 az2 az3 clr lat out comparator
 
 .control
-tran 2n 20u 0 2n
-meas tran supply avg i(vsup) from=10u to=20u
+* the first conversion starts the bias, so the mean is taken over the second
+let tstop = 2 * t_period
+tran 2n $&tstop 0 2n
+meas tran supply avg i(vsup) from=$&t_period to=$&tstop
 let supply_ua = -supply * 1e6
 print supply_ua
 .endc

@@ -1,6 +1,5 @@
 * how far x lies from the level at which stage 1 settles in unity feedback when az1 opens: x just before the
 * release, against x at the end of the sample phase in a second run in which az1 stays closed
-.include input_array.spice
 .param vref=3.0 tcycle={tconvert/(nsample+8)}
 .include phases.inc
 
@@ -10,7 +9,7 @@ vin vin 0 1.5
 
 bc1 c1 0 v=v(vin)*(1-v(conv))
 bd7 d7 0 v=v(vref)*v(conv)
-xarray x c1 d7 0 0 0 0 0 0 input_array
+xarray x c1 d7 0 0 0 0 0 0 capdac
 xdut vdd 0 x pre_n az1 az2 az3 clr lat out comparator
 
 .control

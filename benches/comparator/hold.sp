@@ -1,5 +1,4 @@
 * charge held on x across eight bit cycles of the comparator
-.include input_array.spice
 .param vref=3.0 tcycle={tconvert/(nsample+8)}
 .include phases.inc
 
@@ -9,9 +8,12 @@ vin vin 0 1.8
 .ic v(out)=0
 
 * trials of a conversion of 0.6 vref, then the array back in its sampling state
-.param tback={tconv+8*tcycle} tstep={tconv+8*tcycle+500n}
+* x is read tread after the return and after a step of one lsb on the lsb plate, twait after the return
+.param tread=400n twait=500n tback={tconv+8*tcycle} tstep={tback+twait}
 .csparam t_back={tback}
 .csparam t_step={tstep}
+.csparam t_read={tread}
+.csparam t_wait={twait}
 vback back 0 pwl 0 0 {tback} 0 {tback+tedge} 1
 vd7 d7s 0 pwl 0 0 {tconv} 0 {tconv+tedge} 1
 vd6 d6s 0 pwl 0 0 {tconv+tcycle} 0 {tconv+tcycle+tedge} 1 {tconv+2*tcycle} 1 {tconv+2*tcycle+tedge} 0
@@ -26,13 +28,13 @@ bd5 d5 0 v=v(vref)*v(d5s)*(1-v(back))
 bd4 d4 0 v=v(vref)*v(d4s)*(1-v(back))
 bd3 d3 0 v=v(vref)*v(d3s)*(1-v(back))
 bl lsb 0 v=v(vref)*v(taps)*((1-v(back))+(time>{tstep})*1)
-xarray x c1 d7 d6 d5 d4 d3 lsb 0 input_array
+xarray x c1 d7 d6 d5 d4 d3 lsb 0 capdac
 xdut vdd 0 x pre_n az1 az2 az3 clr lat out comparator
 
 .control
-let tback_x = t_back + 400n
-let tstep_x = t_step + 400n
-let tstop = t_step + 500n
+let tback_x = t_back + t_read
+let tstep_x = t_step + t_read
+let tstop = t_step + t_wait
 tran 1n $&tstop 0 2n
 meas tran xrel find v(x) at=$&t_rel
 meas tran xback find v(x) at=$&tback_x

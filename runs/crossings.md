@@ -40,4 +40,4 @@ Without mismatch the comparator-only residual is largest at ss with 3.0 V, 125 C
 |---|---|---|
 | comparator_residual, 20 samples | 0.105 LSB in one of 20 samples at ff, 3.0 V and 125 C | miss:crossing_residual_mismatch |
 
-The supply current that missed at commit 18f9812 at ss with 3.0 V, 125 C and low passives (8.03 uA) is 7.19 uA now. The beta-multiplier's current still rises over temperature: the operating point of the schematic in auto-zero, from `signoff sim runs/crossings.toml op --corner fs_3v6_cold,ss_3v0_hot_low,tt --schematic --samples 0` at commit cdfd188, shows it at 0.44 uA at ss with 3.0 V and 125 C against 0.29 uA at tt, and every mirror scales with it; the present cell has one load line fewer, a narrower stage-2 load and a wider stage-1 load than the cell of commit 18f9812. In the runs of commit 6189b2d the current also missed at fs with 3.6 V and -40 C (11.6 uA), because the start-up stayed on at -40 C and fed the bias (0.52 uA there); with the wider sense device of commit cdfd188 the start-up is off there. At commit 2bf6c48, whose latch driver was an inverter of m, the same crossing drew 8.13 uA, because m rests between the rails in auto-zero and the inverter then conducted; commit 52af027 keeps the current sink (comparator document, section How the overdrive rows were met).
+The supply current that missed at commit 18f9812 at ss with 3.0 V, 125 C and low passives (8.03 uA) is 7.19 uA now. The beta-multiplier's current still rises over temperature: the operating point of the schematic in auto-zero, from `signoff sim runs/crossings.toml op --corner fs_3v6_cold,ss_3v0_hot_low,tt --schematic --samples 0` at commit cdfd188, shows it at 0.44 uA at ss with 3.0 V and 125 C against 0.29 uA at tt, and every mirror scales with it; the present cell has one load line fewer, a narrower stage-2 load and a wider stage-1 load than the cell of commit 18f9812. In the runs of commit 6189b2d the current also missed at fs with 3.6 V and -40 C (11.6 uA), because the start-up stayed on at -40 C and fed the bias (0.52 uA there); with the wider sense device of commit cdfd188 the start-up is off there. At commit 2bf6c48, whose latch driver was an inverter of m, the same crossing drew 8.13 uA, because m rests between the rails in auto-zero and the inverter then conducted; commit 52af027 keeps the current sink (*Comparator variants and runs*, section How the overdrive rows were met).
