@@ -27,7 +27,7 @@ Before stage 1 is closed, a pfet precharges X to vdd. Stage 1 then pulls X down 
 
 ## Phases
 
-The benches run a conversion in 8 us, the 125 kS/s at which the Timing section of the architecture closes the timing, with a sample phase of three cycles, so that a conversion takes eleven cycles and a bit cycle lasts 727 ns. The architecture adds sample cycles where the release spacing needs them. The releases are timed back from the first trial: stage 3 is released 30 ns before it, stage 2 600 ns before that and stage 1 650 ns earlier still, 5.5 and 6.4 time constants at the slowest corner. Stage 1 is thus closed in unity feedback from 50 ns to 902 ns, and the rows comparator_settling and comparator_settling_ss_cold (bench settle) hold X within 0.6 mV (1/8 LSB at X) of the level at which it settles when az1 stays closed, for the sample condition of the Timing section. The latch is strobed 100 ns before the end of each bit cycle, which leaves the latch and the register that stores its decision that time before the next trial. The current bench runs the same eleven cycles in 10 us (100 kS/s), as its row asks. The timing is defined once, in benches/timing.inc, where each bench's bit cycle is the conversion time over the number of cycles; benches/phases.inc derives every instant from it and hands the instants that the measurements need to the control sections, and tests/test_timing.py holds the conversion time to 125 kS/s and the releases inside the sample phase. Times are from the start of the conversion.
+The benches run a conversion in 8 us, the 125 kS/s at which the Timing section of the architecture closes the timing, with a sample phase of three cycles, so that a conversion takes eleven cycles and a bit cycle lasts 727 ns. The architecture adds sample cycles where the release spacing needs them. The releases are timed back from the first trial: stage 3 is released 30 ns before it, stage 2 600 ns before that and stage 1 650 ns earlier still, 5.5 and 6.4 time constants at the slowest corner. Stage 1 is thus closed in unity feedback from 50 ns to 902 ns, and the rows comparator_settling and comparator_settling_ss_cold (bench settle) hold X within 0.6 mV (1/8 LSB at X) of the level at which it settles when az1 stays closed, for the sample condition of the Timing section. The latch is strobed 100 ns before the end of each bit cycle, which leaves the latch and the register that stores its decision that time before the next trial. The current bench runs the same eleven cycles in 10 us (100 kS/s), as its row asks. The timing is defined once, in benches/comparator/timing.inc, where each bench's bit cycle is the conversion time over the number of cycles; benches/comparator/phases.inc derives every instant from it and hands the instants that the measurements need to the control sections, and tests/test_timing.py holds the conversion time to 125 kS/s and the releases inside the sample phase. Times are from the start of the conversion.
 
 | Phase | Time |
 |---|---|
