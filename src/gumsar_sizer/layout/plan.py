@@ -34,6 +34,7 @@ class Floorplan:
     devices: list = field(default_factory=list)
     tracks: list = field(default_factory=list)
     trunks: dict = field(default_factory=dict)
+    wiring: list = field(default_factory=list)
 
     @property
     def width(self):

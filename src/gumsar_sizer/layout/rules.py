@@ -44,6 +44,15 @@ QUIET_TRUNK_GAP = units(4.0)
 PLATE_HALF = units(0.15)
 MIM_CLEARANCE = units(1.25)
 
+# metal3 that does not enclose a capm keeps this far from it (magic's capm.11)
+CAPM_CLEARANCE = units(1.34)
+
+# metal4 wider than 3 um, such as the top plate of a unit above 3.4 um, needs 0.4 um around it
+METAL4_GAP = units(0.4)
+VIA4_HALF = units(0.59)
+VIA4_PAD = units(0.12)
+METAL5_HALF = units(0.8)
+
 # series chains of long devices are drawn as one array of the kit generator
 CHAIN_MIN_LENGTH = 2.0
 RES_SPACING = 0.48
