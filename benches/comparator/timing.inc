@@ -4,6 +4,6 @@
 * clamp pulse at the start and the latch strobe tresolve before its end. A conversion of nsample + 8 cycles
 * takes tconvert, 8 us for the 125 kS/s at which the Timing section of the architecture closes the timing, so a
 * bench's bit cycle is tconvert/(nsample + 8)
-.param nsample=3 tconvert=8u tpre=40n taz=50n tgap=30n gap1=650n gap2=600n tclr=100n tresolve=100n
+.param nsample=3 tconvert=8u tpre=40n taz=50n tgap=30n gap1=560n gap2=600n tclr=100n tresolve=100n
 .param tlatch={tcycle-tresolve} wlat=80n tedge=2n
 .param tconv={nsample*tcycle} trel3={nsample*tcycle-tgap} trel2={nsample*tcycle-tgap-gap2} trel1={nsample*tcycle-tgap-gap2-gap1}
