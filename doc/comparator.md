@@ -10,7 +10,7 @@ All bias comes from vdd. A beta-multiplier of nfets with a 4:1 ratio and a res_h
 
 The start-up is a stack of six long pfets (sp0 to sp5) from vdd to the node st, with their gates at vss, a sense nfet sn0 from st to vss with its gate on nb, and a kick nfet sn1 from pb to nb with its gate on st. While the bias is off, the pull-up lifts st and sn1 draws current out of pb into nb, which starts the beta-multiplier; once the bias runs, sn0 holds st near vss and sn1 is off. The sense device is 8 um wide (two pieces of 4 um). With the 2 um sense device of commit 6189b2d the pull-up, whose gates see the whole supply, was stronger than sn0 at -40 C: st stood at 1.69 V at ff_cold and 1.90 V at ss with -40 C, above nb, so sn1 stayed on and fed the bias, and at fs with 3.6 V and -40 C the bias ran at 0.52 uA against 0.29 uA at tt. The rows comparator_startup_off and comparator_startup_off_ss_cold hold st at least 0.3 V below nb in auto-zero.
 
-Before stage 1 is closed, a pfet precharges X to vdd. Stage 1 then pulls X down to its trip point through its own input transistor, which is fast from above, while from below the load current would need microseconds to lift the 1.27 pF at X.
+Before stage 1 is closed, a pfet precharges X to vdd. Stage 1 then pulls X down to its trip point through its own input transistor, which is fast from above, while from below the load current would need microseconds to lift the 1.44 pF at X.
 
 ## Ports
 
@@ -27,12 +27,12 @@ Before stage 1 is closed, a pfet precharges X to vdd. Stage 1 then pulls X down 
 
 ## Phases
 
-The benches run a conversion in 8 us, the 125 kS/s at which the Timing section of the architecture closes the timing, with a sample phase of three cycles, so that a conversion takes eleven cycles and a bit cycle lasts 727 ns. The architecture adds sample cycles where the release spacing needs them. The releases are timed back from the first trial: stage 3 is released 30 ns before it, stage 2 600 ns before that and stage 1 650 ns earlier still, 5.5 and 6.4 time constants at the slowest corner. Stage 1 is thus closed in unity feedback from 50 ns to 902 ns, and the rows comparator_settling and comparator_settling_ss_cold (bench settle) hold X within 0.6 mV (1/8 LSB at X) of the level at which it settles when az1 stays closed, for the sample condition of the Timing section. The latch is strobed 100 ns before the end of each bit cycle, which leaves the latch and the register that stores its decision that time before the next trial. The current bench runs the same eleven cycles in 10 us (100 kS/s), as its row asks. The timing is defined once, in benches/comparator/timing.inc, where each bench's bit cycle is the conversion time over the number of cycles; benches/comparator/phases.inc derives every instant from it and hands the instants that the measurements need to the control sections, and tests/test_timing.py holds the conversion time to 125 kS/s and the releases inside the sample phase. Times are from the start of the conversion.
+The benches run a conversion in 8 us, the 125 kS/s at which the Timing section of the architecture closes the timing, with a sample phase of three cycles, so that a conversion takes eleven cycles and a bit cycle lasts 727 ns. The architecture adds sample cycles where the release spacing needs them. The releases are timed back from the first trial: stage 3 is released 30 ns before it, stage 2 600 ns before that and stage 1 560 ns earlier still, 5.5 time constants of the stage released before each at the slowest corner. Stage 1 is thus closed in unity feedback from 50 ns to 992 ns, and the rows comparator_settling and comparator_settling_ss_cold (bench settle) hold X within 0.6 mV (1/8 LSB at X) of the level at which it settles when az1 stays closed, for the sample condition of the Timing section. The latch is strobed 100 ns before the end of each bit cycle, which leaves the latch and the register that stores its decision that time before the next trial. The current bench runs the same eleven cycles in 10 us (100 kS/s), as its row asks. The timing is defined once, in benches/comparator/timing.inc, where each bench's bit cycle is the conversion time over the number of cycles; benches/comparator/phases.inc derives every instant from it and hands the instants that the measurements need to the control sections, and tests/test_timing.py holds the conversion time to 125 kS/s and the releases inside the sample phase. Times are from the start of the conversion.
 
 | Phase | Time |
 |---|---|
 | pre_n low | 0 to 40 ns |
-| az1 high | 50 ns to 902 ns |
+| az1 high | 50 ns to 992 ns |
 | az2 high | 0 to 1552 ns |
 | az3 high | 0 to 2152 ns |
 | trial starts (C1 to VSS, d7 to VREF) | 2182 ns |
@@ -46,12 +46,12 @@ The figures below are first-order estimates. The simulated figures are in the ne
 | Quantity | Estimate | Budget |
 |---|---|---|
 | bias current | 0.29 uA: n UT ln 4 = 54 mV (n = 1.5) across 188 kΩ (nine segments of 20.9 kΩ) | |
-| supply current | 4.8 uA: bias core 0.58, two line mirrors 0.58, stage 1 1.03 (a load of 3.3 times the W/L of its line diode), stage 2 0.61 (twice), stage 3 0.61 (twice, on the line of stage 2), replica 0.15, latch driver 0.73 (its bias line 0.15, tail 0.29, sink 0.29), start-up pull-up 0.3, precharge of 1.27 pF by 1.5 V at 100 kHz 0.19 | 8 uA |
+| supply current | 4.8 uA: bias core 0.58, two line mirrors 0.58, stage 1 1.03 (a load of 3.3 times the W/L of its line diode), stage 2 0.61 (twice), stage 3 0.61 (twice, on the line of stage 2), replica 0.15, latch driver 0.73 (its bias line 0.15, tail 0.29, sink 0.29), start-up pull-up 0.3, precharge of 1.44 pF by 1.5 V at 100 kHz 0.22 | 8 uA |
 | stage gain | about 12 for stage 1: a transconductance of 18.5 uS at 1.58 uA, halved by the diode in its source, against 0.8 uS of drain conductance from the input device and 0.8 uS from the 0.9 um load (an Early voltage of about 2 V on each); about 11 for stage 2, a gm of 16 uS at 1 uA against 0.7 uS of drain conductance (an Early voltage of about 2 V on each device) and 0.8 uS from ad2, taking its share of the current (5 %) from the operating point below; about 32 for stage 3 | |
 | attenuation of a coupling | 0.43 into i2 and 0.40 into i3: cc of 19.8 fF against the next input's gate (4 fF for an2, 2 fF for an3), its gate-drain capacitance multiplied by the stage gain (1.2 fF times 11, 0.6 fF times 32) and about 9 fF of wiring | |
 | open-loop time constant of stage 1 | about 26 ns: 0.63 MΩ (the two drain conductances above) on about 41 fF while stage 2 is still in auto-zero and holds i2 (cc1, 18 fF; the drains and the switches, 10 fF; 13 fF of wiring) | 130 ns for gap1 (650 ns), 120 ns for gap2 (600 ns) |
-| closed-loop time constant of stage 1 in auto-zero | about 86 ns at ss_hot: the 1.27 pF at X over the 14.7 uS of stage 1 (1.65 uA at n UT = 51 mV, halved by the diode in the source); the settle deck of the sign-off run of commit 694d359, run with ngspice outside the project with X printed every 100 ns, decays with 142 ns there | X within 0.6 mV after the 852 ns that az1 is closed |
-| injection of az1 on X | 0.7 mV: half of 1.2 fC of channel charge plus 0.3 fC of overlap on 1.27 pF, 0.12 LSB referred to VIN, stored by stage 2 | |
+| closed-loop time constant of stage 1 in auto-zero | about 98 ns at ss_hot: the 1.44 pF at X (64 units of 19.96 fF and 13 % beside them, from the residue per LSB of the hold bench) over the 14.7 uS of stage 1 (1.65 uA at n UT = 51 mV, halved by the diode in the source); the settle deck at ss_hot gave 0.754 mV, 0.544 mV and 0.414 mV with stage 1 released 650 ns, 600 ns and 560 ns before stage 2 (`signoff sim signoff/sar_adc.toml settle --corner ss_hot` on the extracted cells of commit 9936c8a with gap1 set to each), a decay of about 150 ns | X within 0.6 mV after the 942 ns that az1 is closed |
+| injection of az1 on X | 0.6 mV: half of 1.2 fC of channel charge plus 0.3 fC of overlap on 1.44 pF, 0.12 LSB referred to VIN, stored by stage 2 | |
 | injection of az3 on i3 | about 20 mV on 42 fF without the dummy; divided by the gains and attenuations of stages 1 and 2 (12 x 0.43 x 10 x 0.40 = 21), 1 mV at X or 0.18 LSB, which is why stage 3 has a dummy switch | 0.1 LSB |
 | latch and replica offset | 30 mV divided by the gain from X to o3 (21 x 32, about 670), 0.008 LSB | |
 | resolution | 1/16 LSB at VIN is 0.37 mV at X, about 0.35 V at o3 in the linear limit, so the trial is limited by settling, not gain | 1/16 LSB |
@@ -102,30 +102,30 @@ Most of the capacitance of i2 and i3 is to vss, through the shields, and most of
 
 ## Simulated figures
 
-All figures are from the extracted comparator, from `signoff run signoff/sar_adc.toml` after `make all` at commit 694d359, with the benches at 125 kS/s (section Phases). The rows with samples are judged on 20 mismatch samples at tt, the others at the three corners without mismatch, and each row named after a condition (tt_3v6, ff_hot, ss_cold) at its one corner with the supply and temperature given in its configuration. The figures per corner come from the same run's bench logs. Every comparator row is met. The last column gives the figures of commit 18f9812, the cell before its loads were narrowed, at the same bit cycle but with stage 1 released at 427 ns, where the three overdrive rows missed.
+All figures are from the extracted comparator and the extracted capacitor array capdac, from `signoff run signoff/sar_adc.toml` after `make all` at commit f97b70c, with the benches at 125 kS/s (section Phases). The rows with samples are judged on 20 mismatch samples at tt, the others at the three corners without mismatch, and each row named after a condition (tt_3v6, ff_hot, ss_cold) at its one corner with the supply and temperature given in its configuration. The figures per corner come from the same run's values. Every comparator row is met.
 
-| Row | Limit | tt | ss_hot | ff_cold | At the supply and temperature ends | Commit 18f9812 |
-|---|---|---|---|---|---|---|
-| offset, worst of 20 samples at tt | 0.25 LSB | 0.164 | | | | 0.164 |
-| offset_corners | 0.25 LSB | 0.039 | 0.039 | 0.039 | 0.039 at tt and 3.6 V, 0.070 at ff_cold with 3.0 V and 125 C, 0.023 at ss_hot with -40 C | 0.039 to 0.086 |
-| comparator_residual, worst of 20 samples at tt | 0.1 LSB | 0.078 | | | | 0.072 |
-| comparator_residual_corners | 0.1 LSB | 0.012 | 0.022 | 0.002 | 0.012 at tt and 3.6 V, 0.043 at ff_cold with 3.0 V and 125 C | up to 0.057 |
-| comparator_memory | 1/16 LSB | 0 | 0 | 0 | | up to 0.008 |
-| comparator_x_range | at least 0 V | 0.85 | 0.67 | 0.94 | | 0.68 least |
-| comparator_settling | at most 0.6 mV | 0.026 | 0.484 | 0.013 | 0.281 at ss_hot with -40 C | not measured; 8 mV at ss_hot with -40 C at commit 2bf6c48 |
-| comparator_release | 0.1 LSB | 0.027 | 0.039 | 0.030 | 0.067 at ff_cold with 3.0 V and 125 C | up to 0.076 |
-| comparator_spacing | at least 5 | 9.32 | 7.92 | 12.3 | 5.49 at ss_hot with -40 C | 6.07 least |
-| comparator_overdrive | 1/16 LSB | 0.001 | 0.008 | 0.007 | 0.008 at tt and 3.6 V, 0.029 at ff_cold with 3.0 V and 125 C, 0.047 at ss_hot with -40 C | 0.072, 0.047, 0.072; 0.079, 0.022, 0.222 |
-| comparator_hold | 1/16 LSB | 0.002 | 0.0005 | 0.002 | | up to 0.005 |
-| comparator_current | 8 uA | 5.07 | 5.63 | 5.16 | 5.33 at tt and 3.6 V, 7.01 at ff_cold with 3.0 V and 125 C | 6.46, 6.18, 5.70; 7.73, 7.84 |
-| comparator_startup | at least 1 uA | 5.00 | 5.84 | 5.04 | | 5.00 least |
-| comparator_startup_off | at least 0.3 V | 0.78 | 0.69 | 0.83 | 0.88 at ss_hot with -40 C | same |
+| Row | Limit | tt | ss_hot | ff_cold | At the supply and temperature ends |
+|---|---|---|---|---|---|
+| offset, worst of 20 samples at tt | 0.25 LSB | 0.102 | | | |
+| offset_corners | 0.25 LSB | 0.008 | 0.023 | 0.023 | 0.023 at tt and 3.6 V, 0.055 at ff_cold with 3.0 V and 125 C, 0.008 at ss_hot with -40 C |
+| comparator_residual, worst of 20 samples at tt | 0.1 LSB | 0.057 | | | |
+| comparator_residual_corners | 0.1 LSB | 0.005 | 0.026 | 0.011 | 0.020 at tt and 3.6 V, 0.057 at ff_cold with 3.0 V and 125 C |
+| comparator_memory | 1/16 LSB | 0 | 0 | 0 | |
+| comparator_x_range | at least 0 V | 0.87 | 0.69 | 0.97 | |
+| comparator_settling | at most 0.6 mV | 0.025 | 0.414 | 0.011 | 0.241 at ss_hot with -40 C |
+| comparator_release | 0.1 LSB | 0.027 | 0.043 | 0.033 | 0.071 at ff_cold with 3.0 V and 125 C |
+| comparator_spacing | at least 5 | 9.08 | 7.92 | 10.7 | 5.51 at ss_hot with -40 C |
+| comparator_overdrive | 1/16 LSB | 0.003 | 0.011 | 0.002 | 0.003 at tt and 3.6 V, 0.030 at ff_cold with 3.0 V and 125 C, 0.053 at ss_hot with -40 C |
+| comparator_hold | 1/16 LSB | 0.001 | 0.0004 | 0.002 | |
+| comparator_current | 8 uA | 5.09 | 5.65 | 5.18 | 5.36 at tt and 3.6 V, 7.03 at ff_cold with 3.0 V and 125 C |
+| comparator_startup | at least 1 uA | 5.00 | 5.84 | 5.04 | |
+| comparator_startup_off | at least 0.3 V | 0.78 | 0.69 | 0.83 | 0.88 at ss_hot with -40 C |
 
-The settling figure is checked once by a second simulation: the settle deck at ss_hot with X printed every 100 ns in both runs gives 1.41088 V at the release (900 ns) and 1.41040 V from 1400 ns to the end of the sample phase with az1 closed, 0.48 mV apart, as the bench prints, and the approach decays with 142 ns.
+The offset figure holds the mismatch of the 16-unit group against C1 in the extracted capdac, whose standard deviation is about 0.05 LSB (section Weights of *Capacitor array*), and its worst sample at tt (sample 6, 0.102 LSB) is the one in which that group is furthest from C1/2.
 
-The auto-zero level of x is 1.59 V at tt, 1.42 V at ss_hot and 1.68 V at ff_cold (xrel of the hold bench). The residue of one LSB at x is 5.32 mV at tt in the hold bench, against 5.86 mV for the drawn ratio, so the parasitic capacitance at x is about 10 % of the array.
+The auto-zero level of x is 1.59 V at tt, 1.41 V at ss_hot and 1.68 V at ff_cold (xrel of the hold bench). The residue of one LSB at x is 5.20 mV at tt, 5.37 mV at ss_hot and 5.01 mV at ff_cold in the hold bench, against 5.86 mV for the drawn ratio, so the capacitance at x beside the array, of the comparator input and of capdac's wiring together, is about 13 % of the array. The limit of comparator_settling, 0.6 mV, stays below 1/8 of the smallest of these.
 
-The time constants behind comparator_spacing come from small steps of x through the lsb plate 20 ns after the release of each stage, sampled 40 ns, 80 ns and 120 ns after the step. Stage 1 settles with 61 ns at tt, 66 ns at ss_hot, 52 ns at ff_cold, 38 ns at ff_cold with 3.0 V and 125 C and 101 ns at ss_hot with -40 C, and the step through stages 1 and 2 with 64 ns, 76 ns, 49 ns, 26 ns and 109 ns. The slowest, the step through stage 2 at ss with 3.0 V and -40 C, leaves 5.5 time constants in the spacing of 600 ns. Until commit 18f9812 the samples were 60 ns apart. With the faster stages of commit 2bf6c48 the step through stage 2 at ff with 3.0 V and 125 C had settled within 120 ns, to within a slow drift after the release (0.05 mV), so the third sample rose again and the measurement refused it. Printed every 10 ns, the step responses of both stages decay without a turn at all five conditions from 40 ns to 120 ns after the step, and at ss with 3.0 V and -40 C the 40 ns and 60 ns samplings give the same 101 ns and 102 ns for stage 1.
+The time constants behind comparator_spacing come from small steps of x through the lsb plate tkick (20 ns) after the release of each stage, sampled tprobe (40 ns), 80 ns and 120 ns after the step. Stage 1 settles with 62 ns at tt, 66 ns at ss_hot, 52 ns at ff_cold, 38 ns at ff_cold with 3.0 V and 125 C and 101 ns at ss_hot with -40 C, and the step through stages 1 and 2 with 65 ns, 76 ns, 49 ns, 26 ns and 109 ns. The spacing of 560 ns after stage 1 leaves 5.53 time constants of stage 1 at ss with 3.0 V and -40 C, and the spacing of 600 ns after stage 2 leaves 5.51 of the step through stage 2 there. Printed every 10 ns, the step responses of both stages decay without a turn at all five conditions from 40 ns to 120 ns after the step.
 
 The cells and variants that were tried on the way to these figures, with their runs, are recorded under runs/ in *Comparator variants and runs*.
 

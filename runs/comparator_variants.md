@@ -69,3 +69,26 @@ Variants built as whole cells, laid out, extracted and run with `signoff sim` on
 
 The narrow loads are what the analysis above points to. A load of 1 um width has a quarter of the gate-drain capacitance of the 4 um one, so the line's part of the capacitance at o1 falls with it, and a shorter load carries more current from the same line. The load of 1 um by 0.75 um alone brought the shift at 125 kS/s to 0.050 LSB at ss with -40 C and 0.019 LSB at tt and at tt with 3.6 V, but with 8.96 uA at ff with 3.0 V and 125 C. The current was found by changes that do not slow the decision: stage 3 and the replica on the line of stage 2, which saves a line, and a stage-2 load of 1 um by 2 um. With a stage-1 load of 1 um by 0.9 um, an inverter of m in place of the sink, the shared line and the narrower stage-2 load, the shift was 0.029 LSB at ss with -40 C, 0.018 LSB at tt and 0.019 LSB at tt with 3.6 V, with 7.46 uA at ff with 3.0 V and 125 C, still on the extracted netlist of commit c6cf57c. Laid out anew (commit 2bf6c48), the cell first took the floorplan of least area, which coupled o2 onto o1 (section Layout) and missed every overdrive row by more than 1 LSB; the floorplan with the fewest signal trunks met every row. The crossing runs of that commit then showed the inverter of m drawing 13.7 uA at fs with 3.6 V and -40 C, where m rests between the rails, so commit 52af027 keeps the sink on nd and makes it twice as wide. On the extracted netlist of commit c6cf57c that variant shifted by 0.038 LSB at ss with -40 C and 0.013 LSB at tt and at tt with 3.6 V, with 7.09 uA at ff with 3.0 V and 125 C, and the sign-off figures of the present cell are in section Simulated figures.
 
+
+## Figures of the cell before the capacitor array
+
+The section Simulated figures of *Comparator* gave these figures until the benches moved onto the extracted capdac. They are from `signoff run signoff/sar_adc.toml` after `make all` at commit 694d359, with the bench's own array of 64 kit MIM units and stage 1 released 650 ns before stage 2; the last column is commit 18f9812, the cell before its loads were narrowed.
+
+| Row | Limit | tt | ss_hot | ff_cold | At the supply and temperature ends | Commit 18f9812 |
+|---|---|---|---|---|---|---|
+| offset, worst of 20 samples at tt | 0.25 LSB | 0.164 | | | | 0.164 |
+| offset_corners | 0.25 LSB | 0.039 | 0.039 | 0.039 | 0.039 at tt and 3.6 V, 0.070 at ff_cold with 3.0 V and 125 C, 0.023 at ss_hot with -40 C | 0.039 to 0.086 |
+| comparator_residual, worst of 20 samples at tt | 0.1 LSB | 0.078 | | | | 0.072 |
+| comparator_residual_corners | 0.1 LSB | 0.012 | 0.022 | 0.002 | 0.012 at tt and 3.6 V, 0.043 at ff_cold with 3.0 V and 125 C | up to 0.057 |
+| comparator_memory | 1/16 LSB | 0 | 0 | 0 | | up to 0.008 |
+| comparator_x_range | at least 0 V | 0.85 | 0.67 | 0.94 | | 0.68 least |
+| comparator_settling | at most 0.6 mV | 0.026 | 0.484 | 0.013 | 0.281 at ss_hot with -40 C | not measured; 8 mV at ss_hot with -40 C at commit 2bf6c48 |
+| comparator_release | 0.1 LSB | 0.027 | 0.039 | 0.030 | 0.067 at ff_cold with 3.0 V and 125 C | up to 0.076 |
+| comparator_spacing | at least 5 | 9.32 | 7.92 | 12.3 | 5.49 at ss_hot with -40 C | 6.07 least |
+| comparator_overdrive | 1/16 LSB | 0.001 | 0.008 | 0.007 | 0.008 at tt and 3.6 V, 0.029 at ff_cold with 3.0 V and 125 C, 0.047 at ss_hot with -40 C | 0.072, 0.047, 0.072; 0.079, 0.022, 0.222 |
+| comparator_hold | 1/16 LSB | 0.002 | 0.0005 | 0.002 | | up to 0.005 |
+| comparator_current | 8 uA | 5.07 | 5.63 | 5.16 | 5.33 at tt and 3.6 V, 7.01 at ff_cold with 3.0 V and 125 C | 6.46, 6.18, 5.70; 7.73, 7.84 |
+| comparator_startup | at least 1 uA | 5.00 | 5.84 | 5.04 | | 5.00 least |
+| comparator_startup_off | at least 0.3 V | 0.78 | 0.69 | 0.83 | 0.88 at ss_hot with -40 C | same |
+
+The settling figure was checked once by a second simulation at commit 694d359: the settle deck at ss_hot with X printed every 100 ns in both runs gave 1.41088 V at the release (900 ns) and 1.41040 V from 1400 ns to the end of the sample phase with az1 closed, 0.48 mV apart, as the bench printed, and the approach decayed with 142 ns.
