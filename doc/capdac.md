@@ -57,6 +57,8 @@ The error of a group k of n units follows from the couplings by hand, 256 (Cc(k)
 
 ## Planted fault
 
-| Fault | Patch | Must fail |
-|---|---|---|
-| swap_8c_16c | swaps the unit counts of d7 and d6 in cells/capdac.py and in the committed netlist, so that schematic and layout both carry 8 units on d7 and 16 on d6 and LVS still passes | spec:capdac_weights |
+| Fault | Patch | Must fail | Result |
+|---|---|---|---|
+| swap_8c_16c | swaps the unit counts of d7 and d6 in cells/capdac.py and in the committed netlist, so that schematic and layout both carry 8 units on d7 and 16 on d6 and LVS still passes | spec:capdac_weights | 63.97 LSB to 63.98 LSB at the three corners, where the limit is 0.1 LSB |
+
+The result is from the faults check of the sign-off run of commit f97b70c.

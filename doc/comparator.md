@@ -6,9 +6,9 @@ The preamplifier has three common-source stages, each an nfet_g5v0d10v5 input wi
 
 The last stage output o3 is compared with vr, the output of a diode-connected replica of a later stage. A differential pair with a mirror load (dn0, dn1, dp0, dp1) turns o3 - vr into a single-ended swing at m, which drives a common-source pfet (ds) against a current sink (dk) on the bias line nd. The pfet is wider than the mirror, so that r rests high at balance and swings from rail to rail, and an inverter makes rb from r. After a trial far from balance r falls through its whole swing at the current of the sink, so the sink is twice as wide as the bias diode of nd, 0.29 uA at tt. Both latch inputs reach the rails at every corner and supply. A strongarm latch resolves r and rb while lat is high, and a set-reset latch of two NAND gates holds the decision while the strongarm latch is reset. The port clr is kept in the port list and drives nothing in the present cell.
 
-All bias comes from vdd. A beta-multiplier of nfets with a 4:1 ratio and a res_high_po resistor of nine segments sets about 0.29 uA in its gate lines nb and pb. Stages 1 and 2 each have a load line of their own (pa1, pa2), made by an nfet mirror of nb into a diode-connected pfet, and stage 3 and the replica, which copies it, share the line of stage 2 (a stage without a line of its own in design/sizes.yaml takes the line of the stage before it). The load of stage 1 is a narrow, short pfet (1 um by 0.9 um) and that of stage 2 a narrow one (1 um by 2 um). After a trial far from balance the output of a stage moves by up to a volt, and the load's gate-drain capacitance carries that swing onto its line. The line's diode follows with a gm several times smaller than the load's, so the load's gate-drain capacitance counts several times over at the output. A load of 1 um width has a quarter of the gate-drain capacitance of the 4 um load before it, and at 0.9 um length it carries 1.58 uA in stage 1 at tt (1.18 uA before). Stage 2 draws 0.75 uA at tt, stage 3 twice the line current and the replica half of it. The swing of o3 reaches the shared line through the gate-drain overlap of the 2 um load of stage 3, and the rows that hold an overdrive (comparator_overdrive and its conditions) are met with it; sharing the line saves its 0.43 uA at ff with 3.0 V and 125 C. In the first version the load of stage 1 hung on pb and the loads of stages 2 and 3 on one decoupled line, and the decoupled line took longer than a bit cycle to recover from an overdrive; the present lines carry no decoupling capacitor. The driver takes its pfet bias from pb and has its own nfet bias line nd for its tail and sink, decoupled to vss.
+All bias comes from vdd. A beta-multiplier of nfets with a 4:1 ratio and a res_high_po resistor of nine segments sets about 0.29 uA in its gate lines nb and pb. Stages 1 and 2 each have a load line of their own (pa1, pa2), made by an nfet mirror of nb into a diode-connected pfet, and stage 3 and the replica, which copies it, share the line of stage 2 (a stage without a line of its own in design/sizes.yaml takes the line of the stage before it). The load of stage 1 is a narrow, short pfet (1 um by 0.9 um) and that of stage 2 a narrow one (1 um by 2 um). After a trial far from balance the output of a stage moves by up to a volt, and the load's gate-drain capacitance carries that swing onto its line. The line's diode follows with a gm several times smaller than the load's, so the load's gate-drain capacitance counts several times over at the output. A load of 1 um width has a quarter of the gate-drain capacitance of a 4 um load, and at 0.9 um length it carries 1.58 uA in stage 1 at tt. Stage 2 draws 0.75 uA at tt, stage 3 twice the line current and the replica half of it. The swing of o3 reaches the shared line through the gate-drain overlap of the 2 um load of stage 3, and the rows that hold an overdrive (comparator_overdrive and its conditions) are met with it; sharing the line saves its 0.43 uA at ff with 3.0 V and 125 C. The lines carry no decoupling capacitor, because a decoupled line takes longer than a bit cycle to recover from an overdrive. The driver takes its pfet bias from pb and has its own nfet bias line nd for its tail and sink, decoupled to vss.
 
-The start-up is a stack of six long pfets (sp0 to sp5) from vdd to the node st, with their gates at vss, a sense nfet sn0 from st to vss with its gate on nb, and a kick nfet sn1 from pb to nb with its gate on st. While the bias is off, the pull-up lifts st and sn1 draws current out of pb into nb, which starts the beta-multiplier; once the bias runs, sn0 holds st near vss and sn1 is off. The sense device is 8 um wide (two pieces of 4 um). With the 2 um sense device of commit 6189b2d the pull-up, whose gates see the whole supply, was stronger than sn0 at -40 C: st stood at 1.69 V at ff_cold and 1.90 V at ss with -40 C, above nb, so sn1 stayed on and fed the bias, and at fs with 3.6 V and -40 C the bias ran at 0.52 uA against 0.29 uA at tt. The rows comparator_startup_off and comparator_startup_off_ss_cold hold st at least 0.3 V below nb in auto-zero.
+The start-up is a stack of six long pfets (sp0 to sp5) from vdd to the node st, with their gates at vss, a sense nfet sn0 from st to vss with its gate on nb, and a kick nfet sn1 from pb to nb with its gate on st. While the bias is off, the pull-up lifts st and sn1 draws current out of pb into nb, which starts the beta-multiplier; once the bias runs, sn0 holds st near vss and sn1 is off. The sense device is 8 um wide (two pieces of 4 um). The pull-up's gates see the whole supply, so a narrower sense device loses to it at -40 C, st rises above nb and sn1 keeps feeding the bias. The rows comparator_startup_off and comparator_startup_off_ss_cold hold st at least 0.3 V below nb in auto-zero.
 
 Before stage 1 is closed, a pfet precharges X to vdd. Stage 1 then pulls X down to its trip point through its own input transistor, which is fast from above, while from below the load current would need microseconds to lift the 1.44 pF at X.
 
@@ -56,7 +56,7 @@ The figures below are first-order estimates. The simulated figures are in the ne
 | latch and replica offset | 30 mV divided by the gain from X to o3 (21 x 32, about 670), 0.008 LSB | |
 | resolution | 1/16 LSB at VIN is 0.37 mV at X, about 0.35 V at o3 in the linear limit, so the trial is limited by settling, not gain | 1/16 LSB |
 
-The simulated supply current is 5.07 uA at tt in the sign-off run of commit 694d359 (`signoff run signoff/sar_adc.toml` after `make all`), 6 % above the estimate, most of it in stage 1, whose 0.9 um load carries 1.58 uA against the 1.03 uA that its W/L gives. The operating point of the schematic in auto-zero, from `signoff sim signoff/sar_adc.toml op --corner tt,ss_hot,ff_cold --schematic --samples 0` at commit 52af027, gives stage currents of 1.58 uA and 0.75 uA at tt, a share of the diode of 0.6 % in stage 1 (0.2 % to 1.6 % over the three corners) and 4.8 % in stage 2 (4.4 % to 5.1 %), and a gain of stage 2 of 10.4 at tt (9.6 to 11.4), against 22 without the diode's gm. In stage 1 the diode's gm is a small part of the output conductance at balance, and at ss with 3.0 V and -40 C, where o1 lies 0.19 V below its auto-zero level during the trials, it carries only picoamperes; it serves to bound o1 after a trial far below balance, and without it (ad1 alone removed, an extracted cell run outside the project at commit cdfd188) the shift after an overdrive was 0.93 LSB at tt and the comparator-only residual 0.32 LSB at ff_cold with 3.0 V and 125 C. The settling of stage 1 in the release bench of the sign-off run is 63 ns at tt, 2.4 times the estimate, which leaves out the load line, on which o1 acts through the load's gate-drain capacitance, and takes the drain conductances from an Early voltage of 2 V.
+The simulated supply current is 5.07 uA at tt in the sign-off run of commit 694d359 (`signoff run signoff/sar_adc.toml` after `make all`), 6 % above the estimate, most of it in stage 1, whose 0.9 um load carries 1.58 uA against the 1.03 uA that its W/L gives. The operating point of the schematic in auto-zero, from `signoff sim signoff/sar_adc.toml op --corner tt,ss_hot,ff_cold --schematic --samples 0` at commit 52af027, gives stage currents of 1.58 uA and 0.75 uA at tt, a share of the diode of 0.6 % in stage 1 (0.2 % to 1.6 % over the three corners) and 4.8 % in stage 2 (4.4 % to 5.1 %), and a gain of stage 2 of 10.4 at tt (9.6 to 11.4), against 22 without the diode's gm. In stage 1 the diode's gm is a small part of the output conductance at balance, and at ss with 3.0 V and -40 C, where o1 lies 0.19 V below its auto-zero level during the trials, it carries only picoamperes; it serves to bound o1 after a trial far below balance,. The settling of stage 1 in the release bench of the sign-off run is 63 ns at tt, 2.4 times the estimate, which leaves out the load line, on which o1 acts through the load's gate-drain capacitance, and takes the drain conductances from an Early voltage of 2 V.
 
 The X-referred size of one LSB is VREF/256 times C1 over the total capacitance at X, 5.86 mV for the drawn ratio of one half. The hold bench measures it in the same run as one step of the LSB plate.
 
@@ -75,28 +75,28 @@ The layout generator (gumsar_sizer.layout) draws every device with the kit's own
 
 Devices of one group, kind and size that are joined in series through nets used by nothing else (no port, probe or quiet net) are drawn as one array of the kit generator. The start-up pullups sp0 to sp5 are one pfet with m = 6 in one guard ring, joined at alternate ends by metal1 jumpers, with their gates on a metal1 spine down the middle and the gate contacts cut short to keep clear of the jumpers. The bias resistor br0 to br8 is one res_high_po with nx = 9, joined the same way at the ends of its bars. Only the two free ends, the gate and the ring are routed. Transistor chains must be at least 2 um long, so that the spine keeps clear of the end pins. Each run of abutted pfets gets one n-well over the outline of the whole run, because wells of unequal height would otherwise leave notches under the 1.27 um n-well spacing.
 
-Each block has rows of its own. The nfets, resistors and MIM capacitors of a block are placed in lower rows and its pfets in upper rows facing them, both in the order of the device list, so that each stage sits with its coupling capacitor and matched devices are side by side. Each pfet is moved over the lower pins of its own nets, and it abuts its neighbour unless that would move it by more than half the n-well gap of 2 um. A block is mirrored where that brings its nets closer to the same nets in the blocks below. The width of the cell is taken among widths 1 um apart: first among those at which no quiet net needs a trunk, then among those with the fewest signal nets on trunks, and then the one of least area. A trunk runs beside the tracks of every stack it passes; with the sizes of commit 2bf6c48 the floorplan of least area (42.6 um by 96.7 um, 4121 um2) put eighteen signal nets on trunks and coupled o2 onto o1 by 2.38 fF (0.10 fF in the cell taken) after extraction, which moved the offset by 0.55 LSB and the overdrive shift by up to 1.1 LSB at tt (an extracted cell run outside the project), while the one taken has four (o3, pa1, pa2, pb).
+Each block has rows of its own. The nfets, resistors and MIM capacitors of a block are placed in lower rows and its pfets in upper rows facing them, both in the order of the device list, so that each stage sits with its coupling capacitor and matched devices are side by side. Each pfet is moved over the lower pins of its own nets, and it abuts its neighbour unless that would move it by more than half the n-well gap of 2 um. A block is mirrored where that brings its nets closer to the same nets in the blocks below. The width of the cell is taken among widths 1 um apart: first among those at which no quiet net needs a trunk, then among those with the fewest signal nets on trunks, and then the one of least area. A trunk runs beside the tracks of every stack it passes, so a floorplan with many signal trunks couples the stages to each other (*Comparator variants and runs*, section Floorplan of least area), while the one taken has four (o3, pa1, pa2, pb).
 
 Every net has one metal3 track in each pair of rows that it reaches. The tracks run over both rows and the gap between them, and keep 1.25 um from every MIM bottom plate, so the rows need no routing channel. Metal2 stubs join the pins to the tracks. A net that reaches more than one pair of rows also has a metal2 trunk on the left or right side of the cell, whichever gives the shorter tracks. A track through the rows of a quiet net counts four times its length in that choice, so that long tracks stay out of the preamplifier. Each quiet track has a vss track on either side over its whole length, tied to the vss trunk, so that no other wire runs beside it. A quiet net that still needs a trunk gets it outside the vss trunk, on the same side.
 
-The table gives the sum of the extracted capacitances of each net, and the coupling between the nets named, from the extracted netlist that `signoff run signoff/sar_adc.toml` writes after `make all`, and the area from the same run. The floorplan with rows by device kind is the one of commit e83aa25, and the first floorplan by blocks that of commit d23fea7. Both drew the comparator before the stacked diode, the transmission gate and the latch driver were added. The column of commit f0440f7 is the comparator before its stages got their diodes and lost their grounded capacitors, the column of commit cdfd188 the comparator before its loads were narrowed and its driver became an inverter, and the last column the present comparator at commit 52af027, where DRC, LVS and extraction pass.
+The table gives the sum of the extracted capacitances of each net, and the coupling between the nets named, from the extracted netlist that `signoff run signoff/sar_adc.toml` writes after `make all` at commit 52af027, and the area from the same run. The sign-off run of commit f97b70c gives the same area, and the GDS built after the package split equals that of commit c1d5446 in a KLayout XOR (*Comparator GDS across the package split* under runs/).
 
-| Net | Rows by kind (e83aa25) | Blocks (d23fea7) | Blocks (f0440f7) | Blocks (cdfd188) | Present cell (52af027) |
-|---|---|---|---|---|---|
-| cell area | 46.7 um x 169.8 um, 7926 um2 | 56.5 um x 59.9 um, 3386 um2 | 69.6 um x 63.1 um, 4396 um2 | 60.2 um x 68.5 um, 4127 um2 | 67.8 um x 61.2 um, 4153 um2 |
-| o1 | 24.2 fF | 9.9 fF | 14.8 fF | 13.2 fF | 13.1 fF |
-| o2 | 24.2 fF | 7.2 fF | 8.6 fF | 8.3 fF | 8.2 fF |
-| o3 | 31.4 fF | 11.7 fF | 13.0 fF | 11.3 fF | 11.4 fF |
-| x | 17.2 fF | 3.6 fF | 8.4 fF | 9.2 fF | 9.4 fF |
-| i2 | 15.5 fF | 8.3 fF | 11.2 fF | 8.8 fF | 8.8 fF |
-| i3 | 9.2 fF | 8.3 fF | 11.2 fF | 8.1 fF | 8.1 fF |
-| out and outb to i2 and i3 | 0.27 fF | none | none | none | none |
-| pre_n to x | | | 0.57 fF | 0.49 fF | 0.49 fF |
-| az1 and az1b to x | | | 0.26 fF | 0.12 fF | 0.37 fF |
-| az2 and az2b to i2 | | | 0.23 fF | 0.20 fF | 0.20 fF |
-| az3 and az3b to i3 | 0.49 fF | 0.12 fF | 0.18 fF | 0.19 fF | 0.20 fF |
+| Net | Capacitance |
+|---|---|
+| cell area | 67.8 um x 61.2 um, 4153 um2 |
+| o1 | 13.1 fF |
+| o2 | 8.2 fF |
+| o3 | 11.4 fF |
+| x | 9.4 fF |
+| i2 | 8.8 fF |
+| i3 | 8.1 fF |
+| out and outb to i2 and i3 | none |
+| pre_n to x | 0.49 fF |
+| az1 and az1b to x | 0.37 fF |
+| az2 and az2b to i2 | 0.20 fF |
+| az3 and az3b to i3 | 0.20 fF |
 
-No other digital net (lat, m, r, rb, on, op) couples into x, i2 or i3 in the present cell, and o2 couples onto o1 by 0.10 fF as at commit cdfd188. The cell misses the area goal of 4000 um2 by 153 um2, 26 um2 more than at commit cdfd188. The floorplan of least area for the present sizes would take 3880 um2 (40.6 um by 95.5 um) with eighteen signal nets on trunks; it was not laid out, because the floorplan of that kind coupled o2 onto o1 at commit 2bf6c48 (above). The floorplan fills about half of its box, because each block leaves part rows of its own and the gaps between rows grow to fit the tracks.
+No other digital net (lat, m, r, rb, on, op) couples into x, i2 or i3 in the present cell, and o2 couples onto o1 by 0.10 fF. The cell misses the area goal of 4000 um2 by 153 um2. The floorplan of least area for the present sizes would take 3880 um2 (40.6 um by 95.5 um) with eighteen signal nets on trunks; it is not taken, because a floorplan of that kind couples o2 onto o1 (1.82 fF in an earlier cell). The floorplan fills about half of its box, because each block leaves part rows of its own and the gaps between rows grow to fit the tracks.
 
 Most of the capacitance of i2 and i3 is to vss, through the shields, and most of that of o1 and o2 is to vss and vdd.
 
@@ -135,7 +135,7 @@ The runs at the crossings of process, supply and temperature that the locked cor
 
 | Fault | Patch | Must fail | Result |
 |---|---|---|---|
-| no_autozero | removes the transmission gate az1, azp1 and its inverter from the schematic and, through the shared device list, from the layout; X is precharged to vdd and never sampled | spec:offset_corners | 128 LSB at all three corners, where the limit is 0.25 LSB (93 LSB to 128 LSB at commit 18f9812) |
+| no_autozero | removes the transmission gate az1, azp1 and its inverter from the schematic and, through the shared device list, from the layout; X is precharged to vdd and never sampled | spec:offset_corners | 128 LSB at all three corners, where the limit is 0.25 LSB |
 | no_offset_storage | connects the transmission gate from X to the bias node nb instead of to o1, so X is reset to a fixed bias and no longer stores the trip point of stage 1 | spec:offset_corners | 128 LSB at all three corners, because no flip is found |
 
-The trip point of stage 1 lies two gate-source voltages above vss and nb only one, so with X reset to nb stage 1 is cut off and the later stages store a rail level. Both figures come from the faults check of the sign-off run of commit 52af027. The patches were written anew at commit 2bf6c48, because the stage loop of the netlist generator changed there, and make the same change as before.
+The trip point of stage 1 lies two gate-source voltages above vss and nb only one, so with X reset to nb stage 1 is cut off and the later stages store a rail level. Both figures come from the faults check of the sign-off run of commit f97b70c.

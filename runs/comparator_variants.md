@@ -92,3 +92,30 @@ The section Simulated figures of *Comparator* gave these figures until the bench
 | comparator_startup_off | at least 0.3 V | 0.78 | 0.69 | 0.83 | 0.88 at ss_hot with -40 C | same |
 
 The settling figure was checked once by a second simulation at commit 694d359: the settle deck at ss_hot with X printed every 100 ns in both runs gave 1.41088 V at the release (900 ns) and 1.41040 V from 1400 ns to the end of the sample phase with az1 closed, 0.48 mV apart, as the bench printed, and the approach decayed with 142 ns.
+
+## Loads, lines, start-up and stage-1 diode
+
+The 4 um load of stage 1 carried 1.18 uA at tt, against 1.58 uA for the present 1 um by 0.9 um load. In the first version the load of stage 1 hung on pb and the loads of stages 2 and 3 on one decoupled line, and the decoupled line took longer than a bit cycle to recover from an overdrive. With the 2 um sense device of commit 6189b2d the pull-up, whose gates see the whole supply, was stronger than sn0 at -40 C: st stood at 1.69 V at ff_cold and 1.90 V at ss with -40 C, above nb, so sn1 stayed on and fed the bias, and at fs with 3.6 V and -40 C the bias ran at 0.52 uA against 0.29 uA at tt. Without the diode of stage 1 (ad1 alone removed, an extracted cell run outside the project at commit cdfd188) the shift after an overdrive was 0.93 LSB at tt and the comparator-only residual 0.32 LSB at ff_cold with 3.0 V and 125 C.
+
+## Extracted capacitances of earlier floorplans
+
+The table gives the sum of the extracted capacitances of each net, and the coupling between the nets named, from the extracted netlist that `signoff run signoff/sar_adc.toml` writes after `make all`, and the area from the same run. The floorplan with rows by device kind is the one of commit e83aa25, and the first floorplan by blocks that of commit d23fea7. Both drew the comparator before the stacked diode, the transmission gate and the latch driver were added. The column of commit f0440f7 is the comparator before its stages got their diodes and lost their grounded capacitors, the column of commit cdfd188 the comparator before its loads were narrowed and its driver became an inverter, and the last column the present comparator at commit 52af027, where DRC, LVS and extraction pass.
+
+| Net | Rows by kind (e83aa25) | Blocks (d23fea7) | Blocks (f0440f7) | Blocks (cdfd188) | Present cell (52af027) |
+|---|---|---|---|---|---|
+| cell area | 46.7 um x 169.8 um, 7926 um2 | 56.5 um x 59.9 um, 3386 um2 | 69.6 um x 63.1 um, 4396 um2 | 60.2 um x 68.5 um, 4127 um2 | 67.8 um x 61.2 um, 4153 um2 |
+| o1 | 24.2 fF | 9.9 fF | 14.8 fF | 13.2 fF | 13.1 fF |
+| o2 | 24.2 fF | 7.2 fF | 8.6 fF | 8.3 fF | 8.2 fF |
+| o3 | 31.4 fF | 11.7 fF | 13.0 fF | 11.3 fF | 11.4 fF |
+| x | 17.2 fF | 3.6 fF | 8.4 fF | 9.2 fF | 9.4 fF |
+| i2 | 15.5 fF | 8.3 fF | 11.2 fF | 8.8 fF | 8.8 fF |
+| i3 | 9.2 fF | 8.3 fF | 11.2 fF | 8.1 fF | 8.1 fF |
+| out and outb to i2 and i3 | 0.27 fF | none | none | none | none |
+| pre_n to x | | | 0.57 fF | 0.49 fF | 0.49 fF |
+| az1 and az1b to x | | | 0.26 fF | 0.12 fF | 0.37 fF |
+| az2 and az2b to i2 | | | 0.23 fF | 0.20 fF | 0.20 fF |
+| az3 and az3b to i3 | 0.49 fF | 0.12 fF | 0.18 fF | 0.19 fF | 0.20 fF |
+
+## Floorplan of least area
+
+A trunk runs beside the tracks of every stack it passes; with the sizes of commit 2bf6c48 the floorplan of least area (42.6 um by 96.7 um, 4121 um2) put eighteen signal nets on trunks and coupled o2 onto o1 by 2.38 fF (0.10 fF in the cell taken) after extraction, which moved the offset by 0.55 LSB and the overdrive shift by up to 1.1 LSB at tt (an extracted cell run outside the project).
