@@ -62,7 +62,7 @@ The X-referred size of one LSB is VREF/256 times C1 over the total capacitance a
 
 ## Layout
 
-The layout generator (gumsar_sizer.layout) draws every device with the kit's own generator and routes the cell in metal2 and metal3. It places whatever device list the netlist gives, by the group of each device and the layout hints of the cell, and names no net of its own.
+The layout generator (the package gumsar_sizer.layout, with the hints that cells/comparator.py gives) draws every device with the kit's own generator and routes the cell in metal2 and metal3. It places whatever device list the netlist gives, by the group of each device and the layout hints of the cell, and names no net of its own.
 
 | Hint | Use |
 |---|---|

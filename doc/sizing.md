@@ -23,7 +23,7 @@ where C3 is the sum of the binary capacitors whose bit is 1. The comparator deci
 
     VIN = VREF (d7/2 + d6/4 + d5/8 + d4/16 + d3/32 + d2/64 + d1/128 + d0/256)
 
-which holds for any Cp. Cp scales the residue V(X) - V(AZ) by 64Cu/(64Cu + Cp) but does not move a transition. These statements are derived symbolically by `gumsar_sizer.charge` with SymPy, and the bit weights are read off the derived test level, not typed in.
+which holds for any Cp. Cp scales the residue V(X) - V(AZ) by 64Cu/(64Cu + Cp) but does not move a transition. These statements are derived symbolically by `gumsar_sizer.sizer.charge` with SymPy, and the bit weights are read off the derived test level, not typed in.
 
 The resistor string replaces the three least significant binary capacitors (part c). The same construction with all eight bits binary needs ten capacitors, a ratio Cmax/Cmin of 256 and a total of 512Cu. The split array needs seven capacitors, a ratio of 32 and a total of 64Cu.
 
