@@ -30,6 +30,10 @@ The extracted netlist of the tt run (cells.spice in its run folder) holds, besid
 
 A group k of n units has the weight 32 (n Cu + Cc(k))/(32 Cu + Cc(c1)), so its error in LSB is 256 (Cc(k) - n Cc(c1)/32)/(32 Cu + Cc(c1)). The kit's typical model draws a 3.0 um unit as 2.975 um square (m3_dw of -0.025 um), with 2.0 fF/um2 and 0.19 fF/um of perimeter, so Cu = 17.70 fF + 2.26 fF = 19.96 fF. For d7, Cc(d7) - 16 Cc(c1)/32 = 20.0751 - 20.1346 = -0.0595 fF, over 32 x 19.96 fF + 40.27 fF = 679.1 fF, times 256, gives -0.0224 LSB. The bench prints -0.0229 LSB, 2 % away, within the 20 % that the comparison allows. The same formula gives 0.0054, 0.0038, 0.0034, 0.0017 and -0.0022 LSB for d6, d5, d4, d3 and lsb against 0.0053, 0.0037, 0.0034, 0.0018 and -0.0022 LSB simulated.
 
+## Hand calculation of the capacitance beside the array
+
+The same extracted netlist holds 35.45 fF from x to vss (mostly the metal4 fence between the columns and the dummy ring) and 6.66 fF from x to the substrate, 42.11 fF in all. The array seen from x is 64 Cu plus the coupling of the bottom-plate nets, 64 x 19.96 fF + 81.53 fF = 1358.1 fF, so the capacitance beside the array is 3.10 % of it, against 3.12 % that the bench prints at tt as VREF over the sum of the steps less one.
+
 ## Mismatch at tt
 
 `signoff sim signoff/sar_adc.toml weights --corner tt --samples 20`
