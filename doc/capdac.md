@@ -53,7 +53,7 @@ The weights bench holds x at 1.5 V through a conductance, releases it and steps 
 
 The figures are from `signoff sim signoff/sar_adc.toml weights --corner tt,ss_hot,ff_cold` on the extracted cell at commit 3dd07c3. The extracted coupling into x is 40.27 fF from c1, 20.08 fF from d7, 10.08 fF from d6, 5.04 fF from d5, 2.53 fF from d4, 1.26 fF from d3 and 1.25 fF from lsb.
 
-The error of a group k of n units follows from the couplings by hand, 256 (Cc(k) - n Cc(c1)/32)/(32 Cu + Cc(c1)). With the unit of the kit's typical model, Cu = 2.0 fF/um2 x 2.975 um x 2.975 um + 0.19 fF/um x 4 x 2.975 um = 19.96 fF, d7 gives -0.0224 LSB against -0.0229 LSB simulated. On the schematic the bench gives every weight exactly at its unit count. The record of both comparisons and of the mismatch run is in *Capacitor array weights runs* under runs/.
+The error of a group k of n units follows from the couplings as 256 (Cc(k) - n Cc(c1)/32)/(32 Cu + Cc(c1)). With the unit of the kit's typical model, Cu = 2.0 fF/um2 x 2.975 um x 2.975 um + 0.19 fF/um x 4 x 2.975 um = 19.96 fF, d7 gives -0.0224 LSB against -0.0229 LSB simulated. On the schematic the bench gives every weight exactly at its unit count. The record of both comparisons and of the mismatch run is in *Capacitor array weights runs* under runs/.
 
 ## Planted fault
 
