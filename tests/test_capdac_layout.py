@@ -8,8 +8,33 @@ import pytest
 from gumsar_sizer import cells
 from gumsar_sizer.cells import capdac
 from gumsar_sizer.circuit import SizesError, load_sizes
-from gumsar_sizer.layout.array import mim_unit, overlap, subtract
+from gumsar_sizer.layout.array import mim_unit
 from gumsar_sizer.layout.rules import units
+
+
+def overlap(a, b):
+    box = (max(a[0], b[0]), max(a[1], b[1]), min(a[2], b[2]), min(a[3], b[3]))
+    return box if box[0] < box[2] and box[1] < box[3] else None
+
+
+def subtract(box, cover):
+    """The parts of a box that no box of cover overlaps, as a list of boxes."""
+    left = [box]
+    for other in cover:
+        pieces = []
+        for piece in left:
+            common = overlap(piece, other)
+            if common is None:
+                pieces.append(piece)
+                continue
+            x0, y0, x1, y1 = piece
+            cx0, cy0, cx1, cy1 = common
+            pieces += [part for part in ((x0, y0, x1, cy0), (x0, cy1, x1, y1),
+                                         (x0, cy0, cx0, cy1), (cx1, cy0, x1, cy1))
+                       if part[0] < part[2] and part[1] < part[3]]
+        left = pieces
+    return left
+
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "design" / "sizes.yaml"
