@@ -27,13 +27,19 @@ def number(word, line):
     return value
 
 
-def read_log(path, tag="trial"):
-    """The trials a deck echoed as {series: [Trial]}, each series' bisection bounds, and the input range."""
+def log_lines(path):
+    """The lines of a log that a deck wrote; a missing log fails."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such log")
+    return path.read_text(errors="replace").splitlines()
+
+
+def read_log(path, tag="trial"):
+    """The trials a deck echoed as {series: [Trial]}, each series' bisection bounds, and the input range."""
+    path = Path(path)
     series, bounds, span = {}, {}, None
-    for line in path.read_text(errors="replace").splitlines():
+    for line in log_lines(path):
         words = line.split()
         if not words:
             continue
@@ -118,10 +124,8 @@ def expect(log, series, names):
 def printed(path, names):
     """The last value that the deck printed as 'name = number' for each name."""
     path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such log")
     found = {}
-    for line in path.read_text(errors="replace").splitlines():
+    for line in log_lines(path):
         words = line.split()
         if len(words) == 3 and words[1] == "=" and words[0] in names:
             found[words[0]] = number(words[2], line)

@@ -2,9 +2,11 @@ import os
 import re
 from pathlib import Path
 
-from gumsar_sizer.measure import MeasureError, number, printed
+from gumsar_sizer.measure import MeasureError, log_lines, number, printed
 
-# bottom-plate groups of the array with their nominal units; C1 is the reference of every weight
+# bottom-plate groups of the array with their nominal units; C1 is the reference of every weight. The counts are
+# those of the binary array and are kept apart from the generator's own table, so that a generator that draws the
+# wrong counts (the planted swap of d7 and d6) is measured against the right ones
 GROUPS = {"c1": 32, "d7": 16, "d6": 8, "d5": 4, "d4": 2, "d3": 1, "lsb": 1}
 REFERENCE = "c1"
 
@@ -46,10 +48,8 @@ def weights_from_steps(steps, vref):
 def read_steps(log):
     """The steps of X that the deck echoed as 'step GROUP VOLTS', each group once, and vref printed as 'vref = V'."""
     path = Path(log)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such log")
     steps = {}
-    for line in path.read_text(errors="replace").splitlines():
+    for line in log_lines(path):
         words = line.split()
         if not words or words[0] != "step":
             continue
