@@ -1,5 +1,5 @@
 SIZES := design/sizes.yaml
-CELLS := comparator capdac
+CELLS := comparator capdac dacsw
 CONFIGS := signoff/sar_adc.toml
 
 VENV := .venv

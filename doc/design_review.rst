@@ -3,7 +3,7 @@ Design review
 
 The plan of the converter was reviewed before design work began. The findings are those of the document *Design review of the plan*, and each fix is now part of *gumsar-sizer architecture*, in the section given in brackets. Step numbers refer to the section *Order of work* of that document. A finding whose test belongs to a later step is shown as not built yet, with the step that adds it.
 
-The comparator testbenches run on the extracted comparator and the extracted capacitor array capdac.
+The comparator testbenches run on the extracted comparator, the extracted capacitor array capdac and the extracted input switch and drivers dacsw, with the sampling order of the Timing section.
 
 First review
 ------------
@@ -92,7 +92,7 @@ The second review worked four further cases, which were filed together as one is
      - Status
    * - 1
      - An input that still moves after the first release moves X. The first stage saturates, and the later stages store the saturated level as their zero.
-     - Not built yet (dacsw and sar_logic, steps 3 and 5). The rule is carried on the pending list: the bottom plate of C1 is held from the first release to the last, the injection of that switch is budgeted, and a fast-moving input is converted at every corner.
+     - At cell level by dacsw and the sampling order in which the input switch opens first. The moving bench ramps the input at up to 0.38 V/us through the sample and release phases, and the rows dacsw_aperture and dacsw_moving hold the fitted delay and what it leaves. The injection of the input switch is held by dacsw_injection. Both moving rows miss at ss_hot and stand on the pending list with their figures (section Figures of *dacsw: input switch and bottom-plate drivers*), as does the converter part (sar_logic and the sine of the convert bench), under miss:review_moving_input.
    * - 2
      - No corner run tests a fine decision that comes straight after a large overdrive.
      - The comparator part is covered by the overdrive testbench and the rows comparator_overdrive, comparator_overdrive_tt_3v6, comparator_overdrive_ff_hot and comparator_overdrive_ss_cold (the shift of the fine decision after a 64 LSB overdrive), all met (section Simulated figures of *Comparator*). The runs that led there are recorded in *Comparator variants and runs* under runs/. The converter part, T(64) and T(192) at every corner at 125 kS/s, is not built yet (step 6) and is on the pending list.
@@ -106,7 +106,7 @@ The second review worked four further cases, which were filed together as one is
 Review of the change to the sampling order
 ------------------------------------------
 
-The findings are those of the section *Review of the change to the sampling order* of the document *Design review of the plan*. The testbenches of the comparator still drive the bottom plate of C1 from a source that follows VIN until the first trial, which is the earlier order, so none of these cases is exercised by the present rows. Each is built with the cell named in the last column.
+The findings are those of the section *Review of the change to the sampling order* of the document *Design review of the plan*. The testbenches of the comparator drive C1 through the extracted dacsw in the new order, so D1 and D3 are exercised by the present rows. The others are built with the cell named in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -121,7 +121,7 @@ The findings are those of the section *Review of the change to the sampling orde
      - With C1 floating when the first-stage auto-zero switch opens, X sees only Ctot - C1, so a switch charge of 1.2 fC is no longer stored exactly and leaves about 0.11 LSB referred to VIN. With 0.12 LSB of C16/C1 mismatch and 0.1 LSB of comparator residual the offset row reaches 0.34 LSB.
      - breaks the offset row
      - A half-size dummy switch on X in antiphase, or a smaller first-stage switch, and the first-stage switch opening at least five closed-loop time constants of stage 1 after the input switch.
-     - Not built yet. The input switch and the new order come with dacsw (rest of step 3), where the offset rows run with the extracted comparator, capdac and dacsw and comparator_residual is referred to VREF W(d7)/W(C1). On the pending list as plan:cell:dacsw and miss:review_moving_input.
+     - The offset bench, with the extracted comparator, capdac and dacsw and the input switch opened 450 ns before the first-stage switch. Its rows offset, offset_corners and their conditions hold the whole figure, and comparator_residual and comparator_residual_corners refer the flip to VREF W(d7)/W(C1), both weights stepped on the same netlist in the same run, so that the injection left by C1 floating is inside the comparator's figure. The first-stage switch is kept at the minimum transmission gate, because a gate of twice the width with half-size dummies on X moved X by twice as much at its release (section Offset storage with C1 floating of *Comparator*). The spacing row comparator_spacing holds gap0 against the closed-loop time constant of stage 1.
    * - D2
      - At 10 cycles, an 800 ns period and 40 % to 60 % duty, the last release needs 450 ns before the d7 edge, and on clock edges alone the first-stage release would fall before the sample phase starts.
      - breaks the release row at 10 cycles
@@ -131,7 +131,7 @@ The findings are those of the section *Review of the change to the sampling orde
      - Stage 1 sources at most its bias current when X must rise, so returning the charge of C1 after a 2.5 V step would take 1.2 us to 2.4 us, longer than the tracking window.
      - can break converter_codes
      - The comparator precharges X to vdd before stage 1 is closed, so that stage 1 only pulls X down through its input device (pre in the comparator netlist).
-     - The comparator part by the rows comparator_settling and comparator_settling_ss_cold. The step from 255.5 LSB to 0.5 LSB and back at ss_hot is not built yet; it comes with the convert bench of the converter (step 7), on the pending list as sar_adc:spec:code_0p6*.
+     - The track bench, which samples 255.5 LSB, 0.5 LSB, 0.5 LSB, 255.5 LSB and 255.5 LSB in turn, and its row dacsw_track, which holds c1 and X within 1/8 LSB of their final values when the input switch opens after either step at every corner. The comparator part is also held by comparator_settling and comparator_settling_ss_cold. The converter part comes with the convert bench (step 7), on the pending list as sar_adc:spec:code_0p6*.
    * - D4
      - The sample lags the input by the aperture delay of C1 over the conductance that holds X (19 ns to 39 ns), so at the largest slope of a 40 kHz sine the codes read 0.6 to 1.25 LSB low against the nominal sampling instant.
      - false failure of a correct converter

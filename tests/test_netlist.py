@@ -4,7 +4,7 @@ import pytest
 import yaml
 
 from gumsar_sizer import cells
-from gumsar_sizer.cells import capdac, comparator
+from gumsar_sizer.cells import capdac, comparator, dacsw
 from gumsar_sizer.circuit import Cell, SizesError, load_sizes
 from gumsar_sizer.kit.devices import GRID
 
@@ -168,6 +168,31 @@ def test_capdac_holds_the_weighted_groups_and_a_dummy_ring():
     dummies = [device for device in cell.devices if device.pin("top") == "vss"]
     assert dummies and all(device.pin("bottom") == "vss" for device in dummies)
     assert {(device.w, device.l) for device in cell.devices} == {(3.0, 3.0)}
+
+
+def test_dacsw_drivers_swing_between_vref_and_vss():
+    cell = dacsw.netlist(load_sizes(ROOT / SIZES))
+    for bit in dacsw.BITS:
+        drivers = [device for device in cell.devices if device.pin("d") == f"d{bit}"]
+        assert {(device.kind, device.pin("s")) for device in drivers} == {("nfet", "vss"), ("pfet", "vref")}
+        assert {device.pin("g") for device in drivers} == {f"n{bit}"}
+    assert all(device.pin("b") == "vdd" for device in cell.devices if device.kind == "pfet")
+
+
+def test_dacsw_grounds_c1_through_a_stack_on_conv():
+    cell = dacsw.netlist(load_sizes(ROOT / SIZES))
+    stack = [device for device in cell.devices if device.name.startswith("ig")]
+    assert len(stack) == 2 and {device.pin("g") for device in stack} == {"conv"}
+    assert stack[0].pin("d") == "c1" and stack[-1].pin("s") == "vss"
+
+
+def test_dacsw_stack_of_no_devices_is_refused(tmp_path):
+    values = yaml.safe_load((ROOT / SIZES).read_text())
+    values["dacsw"]["ground"]["stack"] = 0
+    sizes = tmp_path / "sizes.yaml"
+    sizes.write_text(yaml.safe_dump(values))
+    with pytest.raises(SizesError, match="dacsw.ground.stack"):
+        dacsw.netlist(load_sizes(sizes))
 
 
 # transistors wider than the layout hint

@@ -6,21 +6,21 @@ vsup vdd 0 {vdd}
 vvref vref 0 {vref}
 vin vin 0 1.5
 vkeep keep 0 1
-vsecond second 0 pwl 0 0 {tconv+tcycle} 0 {tconv+tcycle+tedge} 1
+vsecond second 0 pwl 0 0 {tconv+tcycle} 0 {tconv+tcycle+tedge} {vdd}
 
 * trial of d7, then of d6 with d7 kept or cleared
-bc1 c1 0 v=v(vin)*(1-v(conv))
-bd7 d7 0 v=v(vref)*(v(conv)-v(second)*(1-v(keep)))
-bd6 d6 0 v=v(vref)*v(second)
-xarray x c1 d7 d6 0 0 0 0 0 capdac
+bb7 b7 0 v=v(conv)-v(second)*(1-v(keep))
+bb6 b6 0 v=v(second)
+xsw vdd 0 vref vin 0 smp conv b7 b6 0 0 0 c1 d7 d6 d5 d4 d3 lsb dacsw
+xarray x c1 d7 d6 d5 d4 d3 lsb 0 capdac
 xdut vdd 0 x pre_n az1 az2 az3 clr lat out comparator
 
 .control
-let lsb = @vvref[dc] / 256
+let lsb_v = @vvref[dc] / 256
 foreach keep 2 1 0
   if $keep > 1
     alter vkeep dc = 1
-    let lo = 126 * lsb
+    let lo = 126 * lsb_v
     set series = mid
     let t = t_x
     set xat = "$&t"
@@ -30,7 +30,7 @@ foreach keep 2 1 0
     set stopat = "$&t"
   else
     alter vkeep dc = $keep
-    let lo = (62 + 128 * $keep) * lsb
+    let lo = (62 + 128 * $keep) * lsb_v
     let t = t_x + t_cycle
     set xat = "$&t"
     let t = t_decide + t_cycle
@@ -43,7 +43,7 @@ foreach keep 2 1 0
       set series = low
     end
   end
-  let hi = lo + 4 * lsb
+  let hi = lo + 4 * lsb_v
   echo bounds $series $&lo $&hi
   let k = 0
   while k < 9

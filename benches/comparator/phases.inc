@@ -1,4 +1,5 @@
-* phases of the comparator: precharge of x, ordered release, clamp and latch in every bit cycle
+* phases of the comparator and the input switch: precharge of x, the input switch opened, ordered release, c1 to
+* vss at the first trial, clamp and latch in every bit cycle
 .include timing.inc
 
 vpre pre_n 0 pwl 0 0 {tpre} 0 {tpre+tedge} {vdd}
@@ -7,7 +8,8 @@ vaz2 az2 0 pwl 0 {vdd} {trel2} {vdd} {trel2+tedge} 0
 vaz3 az3 0 pwl 0 {vdd} {trel3} {vdd} {trel3+tedge} 0
 vclr clr 0 pulse(0 {vdd} {tconv} {tedge} {tedge} {tclr} {tcycle})
 vlat lat 0 pulse(0 {vdd} {tconv+tlatch} {tedge} {tedge} {wlat} {tcycle})
-vconv conv 0 pwl 0 0 {tconv} 0 {tconv+tedge} 1
+vsmp smp 0 pwl 0 {vdd} {trel0} {vdd} {trel0+tedge} 0
+vconv conv 0 pwl 0 0 {tconv} 0 {tconv+tedge} {vdd}
 
 * output held low through the release, then set to the level of vprevious as a decision after the release would leave it
 .param tprevious={trel3+20n}
@@ -22,7 +24,9 @@ bprevious out 0 i=1m*(v(out)-v(previous)*(time>{tprevious}))*(time<{tprevious+20
 .csparam t_decide={tconv+tcycle-10n}
 .csparam t_end={tconv+tcycle}
 .csparam t_cycle={tcycle}
+.csparam t_rel0={trel0}
 .csparam t_rel1={trel1}
 .csparam t_rel2={trel2}
+.csparam t_gap0={gap0}
 .csparam t_gap1={gap1}
 .csparam t_gap2={gap2}

@@ -7,9 +7,9 @@ vsup vdd 0 {vdd}
 vvref vref 0 {vref}
 vin vin 0 1.5
 
-bc1 c1 0 v=v(vin)*(1-v(conv))
-bd7 d7 0 v=v(vref)*v(conv)
-xarray x c1 d7 0 0 0 0 0 0 capdac
+bb7 b7 0 v=v(conv)
+xsw vdd 0 vref vin 0 smp conv b7 0 0 0 0 c1 d7 d6 d5 d4 d3 lsb dacsw
+xarray x c1 d7 d6 d5 d4 d3 lsb 0 capdac
 xdut vdd 0 x pre_n az1 az2 az3 clr lat out comparator
 
 .control

@@ -2,10 +2,11 @@ import os
 import sys
 from pathlib import Path
 
-from gumsar_sizer.measure import MeasureError, capdac, comparator
+from gumsar_sizer.measure import MeasureError, capdac, comparator, dacsw
 
 BENCHES = {"offset": comparator.offset, "release": comparator.release, "overdrive": comparator.overdrive,
-           "memory": comparator.memory, "startup": comparator.startup, "weights": capdac.weights}
+           "memory": comparator.memory, "startup": comparator.startup, "weights": capdac.weights,
+           "moving": dacsw.moving}
 
 
 def main(argv=None):

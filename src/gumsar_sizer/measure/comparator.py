@@ -1,14 +1,54 @@
 import math
+from pathlib import Path
 
-from gumsar_sizer.measure import CODES, MeasureError, expect, flip_figures, printed, read_log, series_flips
+from gumsar_sizer.measure import (CODES, MeasureError, expect, flip_figures, log_lines, number, printed, read_log,
+                                  series_flips)
+
+# plates stepped by the offset bench; c1 falls at the first trial and d7 rises after it
+PLATES = ("c1", "d7")
+
+
+def plate_steps(log):
+    """Step of X over the step of each plate, from the lines 'step PLATE DX DPLATE' that the deck echoed."""
+    path = Path(log)
+    found = {}
+    for line in log_lines(path):
+        words = line.split()
+        if not words or words[0] != "step":
+            continue
+        if len(words) != 4 or words[1] not in PLATES:
+            raise MeasureError(f"{path}: garbled line '{line.strip()}'")
+        if words[1] in found:
+            raise MeasureError(f"{path}: two steps of {words[1]}")
+        dx, dplate = number(words[2], line), number(words[3], line)
+        if dplate == 0:
+            raise MeasureError(f"{path}: the plate {words[1]} did not move")
+        if dx / dplate <= 0:
+            raise MeasureError(f"{path}: X moved against the plate {words[1]}; the array is wired the wrong way round")
+        found[words[1]] = dx / dplate
+    if missing := [plate for plate in PLATES if plate not in found]:
+        raise MeasureError(f"{path}: no step of {', '.join(missing)}")
+    return found
 
 
 def offset(log):
-    """Full-range bisection at mid-scale, against VREF/2."""
+    """Full-range bisection at mid-scale: the flip against VREF/2 (the offset figure) and against VREF W(d7)/W(C1),
+    both weights from plate steps on the same netlist (the comparator-only residual); the input at which X returns
+    to its level after the release is kept as x_return_lsb."""
     series, bounds, span = read_log(log)
     expect(log, series, ["mid"])
-    lsb = (span[1] - span[0]) / CODES
-    return flip_figures(series["mid"], bounds["mid"], lsb, (span[0] + span[1]) / 2)
+    vref = span[1] - span[0]
+    lsb = vref / CODES
+    figures = flip_figures(series["mid"], bounds["mid"], lsb, (span[0] + span[1]) / 2)
+    steps = plate_steps(log)
+    ratio = steps["d7"] / steps["c1"]
+    ideal = span[0] + vref * ratio
+    figures["x_return_lsb"] = figures["comp_residual_lsb"]
+    figures["weight_ratio"] = ratio
+    signed = (figures["flip_v"] - ideal) / lsb
+    figures["comp_residual_lsb"] = abs(signed)
+    figures["comp_signed_lsb"] = signed if figures["flip_found"] else abs(signed)
+    return figures
 
 
 def time_constant(first, second, third, step):
@@ -21,14 +61,15 @@ def time_constant(first, second, third, step):
 
 def release(log):
     """Comparator-only residual at the design's spacing (series design) and at each swept spacing (series sNNN, in ns),
-    the open-loop time constants of stages 1 and 2 from small steps of x after their release, sampled probe_ns apart,
-    and the least ratio of the design's release spacings (gap1_ns, gap2_ns, as the deck printed them) to the time
-    constant of the stage released before each."""
-    found = printed(log, [f"stage{k}_{c}" for k in (1, 2) for c in "abc"] + ["gap1_ns", "gap2_ns", "probe_ns"])
-    if min(found[name] for name in ("gap1_ns", "gap2_ns", "probe_ns")) <= 0:
+    the time constant of stage 1 in unity feedback after the input switch opens (stage 0) and the open-loop ones of
+    stages 1 and 2 after their release, each from steps of x sampled probe_ns apart, and the least ratio of the
+    design's spacings (gap0_ns, gap1_ns, gap2_ns, as the deck printed them) to the time constant before each."""
+    spacings = ("gap0_ns", "gap1_ns", "gap2_ns", "probe_ns")
+    found = printed(log, [f"stage{k}_{c}" for k in (0, 1, 2) for c in "abc"] + list(spacings))
+    if min(found[name] for name in spacings) <= 0:
         raise MeasureError(f"{log}: a release spacing or the probe spacing is not positive")
-    taus = [time_constant(*(found[f"stage{k}_{c}"] for c in "abc"), found["probe_ns"]) for k in (1, 2)]
-    gaps = (found["gap1_ns"], found["gap2_ns"])
+    taus = [time_constant(*(found[f"stage{k}_{c}"] for c in "abc"), found["probe_ns"]) for k in (0, 1, 2)]
+    gaps = (found["gap0_ns"], found["gap1_ns"], found["gap2_ns"])
     series, bounds, span = read_log(log)
     if "design" not in series or not all(name == "design" or name[1:].isdigit() for name in series):
         raise MeasureError(f"{log}: expected the series design and sNNN, found {', '.join(series)}")
@@ -38,7 +79,7 @@ def release(log):
         found = flip_figures(trials, bounds[name], lsb, (span[0] + span[1]) / 2)
         key = "residual_lsb" if name == "design" else f"residual_{name[1:]}ns_lsb"
         figures[key] = found["comp_residual_lsb"]
-    figures["tau1_ns"], figures["tau2_ns"] = taus
+    figures["tau0_ns"], figures["tau1_ns"], figures["tau2_ns"] = taus
     figures["spacing_ratio"] = min(gap / tau for gap, tau in zip(gaps, taus))
     return figures
 

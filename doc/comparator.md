@@ -27,17 +27,27 @@ Before stage 1 is closed, a pfet precharges X to vdd. Stage 1 then pulls X down 
 
 ## Phases
 
-The benches run a conversion in 8 us, the 125 kS/s at which the Timing section of the architecture closes the timing, with a sample phase of three cycles, so that a conversion takes eleven cycles and a bit cycle lasts 727 ns. The architecture adds sample cycles where the release spacing needs them. The releases are timed back from the first trial: stage 3 is released 30 ns before it, stage 2 600 ns before that and stage 1 560 ns earlier still, 5.5 time constants of the stage released before each at the slowest corner. Stage 1 is thus closed in unity feedback from 50 ns to 992 ns, and the rows comparator_settling and comparator_settling_ss_cold (bench settle) hold X within 0.6 mV (1/8 LSB at X) of the level at which it settles when az1 stays closed, for the sample condition of the Timing section. The latch is strobed 100 ns before the end of each bit cycle, which leaves the latch and the register that stores its decision that time before the next trial. The current bench runs the same eleven cycles in 10 us (100 kS/s), as its row asks. The timing is defined once, in benches/comparator/timing.inc, where each bench's bit cycle is the conversion time over the number of cycles; benches/comparator/phases.inc derives every instant from it and hands the instants that the measurements need to the control sections, and tests/test_timing.py holds the conversion time to 125 kS/s and the releases inside the sample phase. Times are from the start of the conversion.
+The benches run a conversion in 8 us, the 125 kS/s at which the Timing section of the architecture closes the timing, with a sample phase of four cycles, so that a conversion takes twelve cycles and a bit cycle lasts 667 ns. The input switch of dacsw opens first, while stage 1 still holds X in unity feedback, and the stages are then released in order, timed back from the first trial: stage 3 is released 30 ns before it, stage 2 600 ns before that, stage 1 560 ns earlier still and the input switch 450 ns before stage 1. Each spacing is at least five time constants at the slowest condition of the one it follows: the closed-loop time constant of stage 1 with C1 floating for gap0 (450 ns), and the open-loop time constant of the stage released before for gap1 and gap2 (row comparator_spacing). A sample phase of three cycles would leave X less than 500 ns after the precharge before the input switch opens. Stage 1 is closed in unity feedback from 50 ns to 1477 ns, and the rows comparator_settling and comparator_settling_ss_cold (bench settle) hold X within 0.6 mV (1/8 LSB at X) of the level at which it settles when az1 stays closed. The plates settle in the first tdac (100 ns) of each bit cycle, and the latch is strobed 25 ns before its end, which leaves the preamplifier 542 ns after the plates have settled. With the strobe 100 ns before the end, as in the earlier timing of eleven cycles, the shift of the fine decision after an overdrive reached 0.079 LSB at ss with 3.0 V and -40 C, and with 40 ns before the end 0.069 LSB. The current bench runs the same twelve cycles in 10 us (100 kS/s), as its row asks. The timing is defined once, in benches/comparator/timing.inc, where each bench's bit cycle is the conversion time over the number of cycles; benches/comparator/phases.inc derives every instant from it and hands the instants that the measurements need to the control sections, and tests/test_timing.py holds the conversion time to 125 kS/s, the input switch and the releases inside the sample phase and the plates' share before the strobe. Times are from the start of the conversion.
 
 | Phase | Time |
 |---|---|
 | pre_n low | 0 to 40 ns |
-| az1 high | 50 ns to 992 ns |
-| az2 high | 0 to 1552 ns |
-| az3 high | 0 to 2152 ns |
-| trial starts (C1 to VSS, d7 to VREF) | 2182 ns |
+| smp high (input switch closed) | 0 to 1027 ns |
+| az1 high | 50 ns to 1477 ns |
+| az2 high | 0 to 2037 ns |
+| az3 high | 0 to 2637 ns |
+| trial starts (conv high: C1 to VSS, d7 to VREF) | 2667 ns |
 | clr high | first 100 ns of every bit cycle |
-| lat high | 627 ns to 707 ns of every bit cycle |
+| plates settled | first 100 ns of every bit cycle |
+| lat high | 642 ns to 657 ns of every bit cycle |
+
+## Offset storage with C1 floating
+
+The input switch opens 450 ns before the first-stage auto-zero switch, so C1 floats when az1 opens, and X then sees only the capacitance of the array beside C1 and its own parasitic capacitance, about 0.80 pF (1.44 pF less the 0.64 pF of C1). The charge q that az1 leaves on X is therefore no longer stored exactly. It moves X by q/(Ctot - C1), and because stage 2 stores X after that step while the trials load X with the whole array, the flip input moves by the same voltage. The first-stage switch is the minimum transmission gate (0.42 um by 0.5 um for each device) without dummies.
+
+The hand figure of q is dominated by the device that opens last. The pfet, whose gate az1b follows az1 through an inverter, opens after the nfet, so its overlap charge (cgso of 0.16 fF/um to 0.43 fF/um in the kit's models, 0.07 fF to 0.18 fF for 0.42 um, times the 3.0 V of the edge, 0.2 fC to 0.55 fC) and about half of its channel charge (2.98 fF/um2 from toxe of 11.6 nm, times 0.21 um2 and about 0.4 V of overdrive at tt and 3.0 V, halved, 0.13 fC) reach X. The channel charge of the nfet, of about the same size, leaves while the pfet still holds X. The hand figure of 0.3 fC to 0.7 fC gives 0.4 mV to 0.9 mV at X. The second simulation runs/kick.sp (`sh runs/kick.sh`, section Steps at the opening of the input switch and of the first-stage switch of *Sampling order: moving input and first-stage injection*) gives 0.81 mV to 1.08 mV 20 ns after the release and 0.55 mV to 0.67 mV when stage 2 is released, which is 0.047 LSB to 0.057 LSB referred to VIN. This is the remaining first-stage injection inside comparator_residual, which the offset bench measures against VREF W(d7)/W(C1).
+
+A gate of twice the width (0.84 um) with dummies of 0.42 um on X for both devices, driven in antiphase, was tried. It moved X by 1.9 mV to 2.2 mV at the release, twice as much, and the offset at ss with -40 C rose to 0.40 LSB. The dummies are driven by the same edges as the switch and turn on while it still conducts, and the run did not separate the causes further. The minimum gate was kept.
 
 ## Hand calculation
 
