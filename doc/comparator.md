@@ -27,7 +27,7 @@ Before stage 1 is closed, a pfet precharges X to vdd. Stage 1 then pulls X down 
 
 ## Phases
 
-The benches run a conversion in 8 us, the 125 kS/s at which the Timing section of the architecture closes the timing, with a sample phase of four cycles, so that a conversion takes twelve cycles and a bit cycle lasts 667 ns. The input switch of dacsw opens first, while stage 1 still holds X in unity feedback, and the stages are then released in order, timed back from the first trial: stage 3 is released 30 ns before it, stage 2 600 ns before that, stage 1 560 ns earlier still and the input switch 450 ns before stage 1. Each spacing is at least five time constants at the slowest condition of the one it follows: the closed-loop time constant of stage 1 with C1 floating for gap0 (450 ns), and the open-loop time constant of the stage released before for gap1 and gap2 (row comparator_spacing). A sample phase of three cycles would leave X less than 500 ns after the precharge before the input switch opens. Stage 1 is closed in unity feedback from 50 ns to 1477 ns, and the rows comparator_settling and comparator_settling_ss_cold (bench settle) hold X within 0.6 mV (1/8 LSB at X) of the level at which it settles when az1 stays closed. The plates settle in the first tdac (100 ns) of each bit cycle, and the latch is strobed 25 ns before its end, which leaves the preamplifier 542 ns after the plates have settled. With the strobe 100 ns before the end, as in the earlier timing of eleven cycles, the shift of the fine decision after an overdrive reached 0.079 LSB at ss with 3.0 V and -40 C, and with 40 ns before the end 0.069 LSB. The current bench runs the same twelve cycles in 10 us (100 kS/s), as its row asks. The timing is defined once, in benches/comparator/timing.inc, where each bench's bit cycle is the conversion time over the number of cycles; benches/comparator/phases.inc derives every instant from it and hands the instants that the measurements need to the control sections, and tests/test_timing.py holds the conversion time to 125 kS/s, the input switch and the releases inside the sample phase and the plates' share before the strobe. Times are from the start of the conversion.
+The benches run a conversion in 8 us, the 125 kS/s at which the Timing section of the architecture closes the timing, with a sample phase of four cycles, so that a conversion takes twelve cycles and a bit cycle lasts 667 ns. The input switch of dacsw opens first, while stage 1 still holds X in unity feedback, and the stages are then released in order, timed back from the first trial: stage 3 is released 30 ns before it, stage 2 600 ns before that, stage 1 560 ns earlier still and the input switch 450 ns before stage 1. Each spacing is at least five time constants at the slowest condition of the one it follows: the closed-loop time constant of stage 1 with C1 floating for gap0 (450 ns), and the open-loop time constant of the stage released before for gap1 and gap2 (row comparator_spacing). A sample phase of three cycles would leave X less than 500 ns after the precharge before the input switch opens. Stage 1 is closed in unity feedback from 50 ns to 1477 ns, and the rows comparator_settling and comparator_settling_ss_cold (bench settle) hold X within 0.6 mV (1/8 LSB at X) of the level at which it settles when az1 stays closed. The plates settle in the first tdac (100 ns) of each bit cycle, and the latch is strobed 25 ns before its end, which leaves the preamplifier 542 ns after the plates have settled. In runs of the overdrive bench on the working tree during this change (`signoff sim signoff/sar_adc.toml overdrive` at ss_hot with -40 C), the shift of the fine decision after an overdrive reached 0.079 LSB with the strobe 100 ns before the end, as in the earlier timing of eleven cycles. With the strobe 40 ns before the end it was 0.041 LSB while dacsw pulled c1 down through one nfet of 0.42 um by 1.0 um, and 0.069 LSB with the present stack, which pulls c1 down faster. With 25 ns it is 0.061 LSB, the row's figure, within the limit of 1/16 LSB but with little margin. The current bench runs the same twelve cycles in 10 us (100 kS/s), as its row asks. The timing is defined once, in benches/comparator/timing.inc, where each bench's bit cycle is the conversion time over the number of cycles; benches/comparator/phases.inc derives every instant from it and hands the instants that the measurements need to the control sections, and tests/test_timing.py holds the conversion time to 125 kS/s, the input switch and the releases inside the sample phase and the plates' share before the strobe. Times are from the start of the conversion.
 
 | Phase | Time |
 |---|---|
@@ -112,30 +112,30 @@ Most of the capacitance of i2 and i3 is to vss, through the shields, and most of
 
 ## Simulated figures
 
-All figures are from the extracted comparator and the extracted capacitor array capdac, from `signoff run signoff/sar_adc.toml` after `make all` at commit f97b70c, with the benches at 125 kS/s (section Phases). The rows with samples are judged on 20 mismatch samples at tt, the others at the three corners without mismatch, and each row named after a condition (tt_3v6, ff_hot, ss_cold) at its one corner with the supply and temperature given in its configuration. The figures per corner come from the same run's values. Every comparator row is met.
+All figures are from the extracted comparator, capdac and dacsw, from `signoff run signoff/sar_adc.toml` after `make all` on the tree of commit ce48548, with the benches at 125 kS/s and the input switch opened first (section Phases). The rows with samples are judged on 20 mismatch samples at tt, the others at the three corners without mismatch, and each row named after a condition (tt_3v6, ff_hot, ss_cold) at its one corner with the supply and temperature given in its configuration. The figures per corner come from the same run's values. Every comparator row is met.
 
 | Row | Limit | tt | ss_hot | ff_cold | At the supply and temperature ends |
 |---|---|---|---|---|---|
-| offset, worst of 20 samples at tt | 0.25 LSB | 0.102 | | | |
-| offset_corners | 0.25 LSB | 0.008 | 0.023 | 0.023 | 0.023 at tt and 3.6 V, 0.055 at ff_cold with 3.0 V and 125 C, 0.008 at ss_hot with -40 C |
-| comparator_residual, worst of 20 samples at tt | 0.1 LSB | 0.057 | | | |
-| comparator_residual_corners | 0.1 LSB | 0.005 | 0.026 | 0.011 | 0.020 at tt and 3.6 V, 0.057 at ff_cold with 3.0 V and 125 C |
+| offset, worst of 20 samples at tt | 0.25 LSB | 0.117 | | | |
+| offset_corners | 0.25 LSB | 0.023 | 0.039 | 0.023 | 0.023 at tt and 3.6 V, 0.055 at ff_cold with 3.0 V and 125 C, 0.039 at ss_hot with -40 C |
+| comparator_residual, worst of 20 samples at tt | 0.1 LSB | 0.024 | | | |
+| comparator_residual_corners | 0.1 LSB | 0.006 | 0.057 | 0.004 | 0.006 at tt and 3.6 V, 0.078 at ff_cold with 3.0 V and 125 C |
 | comparator_memory | 1/16 LSB | 0 | 0 | 0 | |
-| comparator_x_range | at least 0 V | 0.87 | 0.69 | 0.97 | |
-| comparator_settling | at most 0.6 mV | 0.025 | 0.414 | 0.011 | 0.241 at ss_hot with -40 C |
-| comparator_release | 0.1 LSB | 0.027 | 0.043 | 0.033 | 0.071 at ff_cold with 3.0 V and 125 C |
-| comparator_spacing | at least 5 | 9.08 | 7.92 | 10.7 | 5.51 at ss_hot with -40 C |
-| comparator_overdrive | 1/16 LSB | 0.003 | 0.011 | 0.002 | 0.003 at tt and 3.6 V, 0.030 at ff_cold with 3.0 V and 125 C, 0.053 at ss_hot with -40 C |
-| comparator_hold | 1/16 LSB | 0.001 | 0.0004 | 0.002 | |
-| comparator_current | 8 uA | 5.09 | 5.65 | 5.18 | 5.36 at tt and 3.6 V, 7.03 at ff_cold with 3.0 V and 125 C |
+| comparator_x_range | at least 0 V | 0.76 | 0.69 | 0.73 | |
+| comparator_settling | at most 0.6 mV | 0.007 | 0.006 | 0.011 | 0.003 at ss_hot with -40 C |
+| comparator_release | 0.1 LSB | 0.034 | 0.037 | 0.049 | 0.069 at ff_cold with 3.0 V and 125 C |
+| comparator_spacing | at least 5 | 7.26 | 5.02 | 10.8 | 5.10 at ss_hot with -40 C |
+| comparator_overdrive | 1/16 LSB | 0.003 | 0.010 | 0.002 | 0.006 at tt and 3.6 V, 0.027 at ff_cold with 3.0 V and 125 C, 0.061 at ss_hot with -40 C |
+| comparator_hold | 1/16 LSB | 0.001 | 0.0006 | 0.002 | |
+| comparator_current | 8 uA | 5.16 | 5.68 | 5.21 | 5.46 at tt and 3.6 V, 7.08 at ff_cold with 3.0 V and 125 C |
 | comparator_startup | at least 1 uA | 5.00 | 5.84 | 5.04 | |
 | comparator_startup_off | at least 0.3 V | 0.78 | 0.69 | 0.83 | 0.88 at ss_hot with -40 C |
 
-The offset figure holds the mismatch of the 16-unit group against C1 in the extracted capdac, whose standard deviation is about 0.05 LSB (section Weights of *Capacitor array*), and its worst sample at tt (sample 6, 0.102 LSB) is the one in which that group is furthest from C1/2.
+comparator_residual is the flip input less VREF W(d7)/W(C1), with both weights from steps of the plates in the same run, so it holds the injection that C1 floating leaves (section Offset storage with C1 floating) and no mismatch of the array. The offset figure holds the mismatch of the 16-unit group against C1 in the extracted capdac, whose standard deviation is about 0.05 LSB (section Weights of *Capacitor array*). The least spacing ratio at ss_hot, 5.02, is that of gap0 to the closed-loop time constant of stage 1 with C1 floating (89.7 ns), and at ss_hot with -40 C, 5.10, that of gap0 as well (88.2 ns).
 
 The auto-zero level of x is 1.59 V at tt, 1.41 V at ss_hot and 1.68 V at ff_cold (xrel of the hold bench). The residue of one LSB at x is 5.20 mV at tt, 5.37 mV at ss_hot and 5.01 mV at ff_cold in the hold bench, against 5.86 mV for the drawn ratio, so the capacitance at x beside the array, of the comparator input and of capdac's wiring together, is about 13 % of the array. The limit of comparator_settling, 0.6 mV, stays below 1/8 of the smallest of these.
 
-The time constants behind comparator_spacing come from small steps of x through the lsb plate tkick (20 ns) after the release of each stage, sampled tprobe (40 ns), 80 ns and 120 ns after the step. Stage 1 settles with 62 ns at tt, 66 ns at ss_hot, 52 ns at ff_cold, 38 ns at ff_cold with 3.0 V and 125 C and 101 ns at ss_hot with -40 C, and the step through stages 1 and 2 with 65 ns, 76 ns, 49 ns, 26 ns and 109 ns. The spacing of 560 ns after stage 1 leaves 5.53 time constants of stage 1 at ss with 3.0 V and -40 C, and the spacing of 600 ns after stage 2 leaves 5.51 of the step through stage 2 there. Printed every 10 ns, the step responses of both stages decay without a turn at all five conditions from 40 ns to 120 ns after the step.
+The time constants behind comparator_spacing come from steps of x through the lsb plate of the array, which the release bench drives itself, tkick (20 ns) after the input switch opens (720 mV, while stage 1 holds x in unity feedback) and after the release of stages 1 and 2 (60 mV), each sampled tprobe (40 ns), 80 ns and 120 ns after the step. In the same run as the table, stage 1 in unity feedback with C1 floating settles with 62 ns at tt, 90 ns at ss_hot, 42 ns at ff_cold, 49 ns at ff_cold with 3.0 V and 125 C and 88 ns at ss_hot with -40 C, stage 1 alone with 60 ns, 64 ns, 49 ns, 37 ns and 98 ns, and the step through stages 1 and 2 with 64 ns, 75 ns, 49 ns, 32 ns and 112 ns.
 
 The cells and variants that were tried on the way to these figures, with their runs, are recorded under runs/ in *Comparator variants and runs*.
 
