@@ -51,7 +51,7 @@ The same moving bench with the old order, in which the input switch opens after 
 
 ### Settling
 
-A plate is treated by hand as one resistor charging one capacitor. The resistance of a device is its large-signal average over the swing, taken as the time its DC current needs to discharge a fixed capacitor from 3.0 V to 1.46 mV (1/8 LSB), divided by that capacitance and by ln(3.0/1.46e-3) = 7.62. It comes from DC sweeps of the single devices on the kit models with the corner settings of the sign-off decks, the stack with its gate at vdd, the driver pfet with its gate at vss, its source at vref and its well at vdd, and the driver nfet with its gate at vdd. A transient discharge of 519 fF through the stack at ss_hot gives the same time within 1 %. The load of c1 is C1 and its 40.3 fF of coupling to x, in series with everything else on x (861 fF at ss_hot, because x floats), plus the 105 fF between c1 and vss, the substrate, the other plates and the switch devices. The load of d7 is found in the same way. The capacitances are those of the extracted netlist, with the unit of the kit's model (19.85 fF at tt, 23.48 fF at ss_hot, 16.61 fF at ff_cold).
+The hand calculation treats a plate as one resistor charging one capacitor. The resistance of a device is its large-signal average over the swing, taken as the time its DC current needs to discharge a fixed capacitor from 3.0 V to 1.46 mV (1/8 LSB), divided by that capacitance and by ln(3.0/1.46e-3) = 7.62. It comes from DC sweeps of the single devices on the kit models with the corner settings of the sign-off decks, the stack with its gate at vdd, the driver pfet with its gate at vss, its source at vref and its well at vdd, and the driver nfet with its gate at vdd. A transient discharge of 519 fF through the stack at ss_hot gives the same time within 1 %. The load of c1 is C1 and its 40.3 fF of coupling to x, in series with everything else on x (861 fF at ss_hot, because x floats), plus the 105 fF between c1 and vss, the substrate, the other plates and the switch devices. The load of d7 is found in the same way. The capacitances are those of the extracted netlist, with the unit of the kit's model (19.85 fF at tt, 23.48 fF at ss_hot, 16.61 fF at ff_cold).
 
 | Corner | Stack | d7 pfet | d7 nfet | Load of c1 | c1 alone, hand | c1 with d7, hand | c1, simulated |
 |---|---|---|---|---|---|---|---|
@@ -61,7 +61,7 @@ A plate is treated by hand as one resistor charging one capacitor. The resistanc
 
 The times are those from the first trial of code 255 until c1 stays within 1/8 LSB of vss. The simulated times are from a copy of benches/dacsw/drive.sp, not committed, whose control section writes v(c1) and v(d7) at a 0.05 ns step over the first two bit cycles, run with `signoff sim` at tt, ss_hot and ff_cold on the extracted cells on the tree of commit ce48548. The hand figure for c1 alone falls short of the simulation by a factor of 1.5 to 1.95, because d7 rises at the same instant and both plates are coupled through x, so c1 settles with the slower mode of the network of c1, d7 and x. That mode, with the resistances of the table and the extracted capacitances, gives the column c1 with d7 within 5 % of the simulation. With the resistances at zero drain voltage (7.02 kohm for the stack and 10.57 kohm for the pfet at ss_hot) it gives a time constant of 5.52 ns, against 5.54 ns for the simulated tail of c1 between 30 mV and 3 mV.
 
-d7 alone takes 34.4 ns to rise through its pfet and 30.2 ns to fall through its nfet at ss_hot by hand (369 fF), against 44.1 ns and 40.8 ns simulated in code 0, where c1 is held by the stack but still takes part through x. The sign-off figure settle_lsb is 0.00106 LSB (12.4 uV) at ss_hot, from `signoff sim signoff/sar_adc.toml drive --corner ss_hot --samples 0 --out build/hand/drive` on the same tree. The 3.0 V edge of c1 leaves only 1.2 uV at tdac. The largest error is that of c1 100 ns into the sixth bit cycle of code 0, when x still drifts by 0.17 mV in 50 ns and c1 carries C1 times that slope through the stack.
+In the hand calculation d7 alone takes 34.4 ns to rise through its pfet and 30.2 ns to fall through its nfet at ss_hot (369 fF), against 44.1 ns and 40.8 ns simulated in code 0, where c1 is held by the stack but still takes part through x. The sign-off figure settle_lsb is 0.00106 LSB (12.4 uV) at ss_hot, from `signoff sim signoff/sar_adc.toml drive --corner ss_hot --samples 0 --out build/hand/drive` on the same tree. The 3.0 V edge of c1 leaves only 1.2 uV at tdac. The largest error is that of c1 100 ns into the sixth bit cycle of code 0, when x still drifts by 0.17 mV in 50 ns and c1 carries C1 times that slope through the stack.
 
 ### Injection
 
