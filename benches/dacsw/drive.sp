@@ -22,12 +22,9 @@ xdut vdd 0 x pre_n az1 az2 az3 clr lat out comparator
 .csparam t_dac={tdac}
 
 .control
-let lsb_v = @vvref[dc] / 256
 let supply = @vsup[dc]
-let worst = 0
-let lowest = 0
-let highest = 0
 let tstop = t_conv + 8 * t_cycle
+* each plate's distance from the level it is driven to, tdac into each bit cycle, and its extremes over the run
 foreach code 1 0
   alter vcode dc = $code
   let level = $code * @vvref[dc]
@@ -36,43 +33,25 @@ foreach code 1 0
   foreach plate c1 d7 d6 d5 d4 d3 lsb
     meas tran low min v($plate)
     meas tran high max v($plate)
-    if low < lowest
-      let lowest = low
-    end
-    if high > highest
-      let highest = high
-    end
+    echo extreme $code $plate $&low $&high
   end
   let k = 0
   while k < 8
     let t = t_conv + k * t_cycle + t_dac
     meas tran plate find v(c1) at=$&t
-    let error = abs(plate)
-    if error > worst
-      let worst = error
-    end
+    echo error $code $&k c1 $&plate 0
     foreach bit 7 6 5 4 3
       meas tran plate find v(d$bit) at=$&t
       meas tran drive find v(b$bit) at=$&t
-      let error = abs(plate - @vvref[dc] * drive / supply)
-      if error > worst
-        let worst = error
-      end
+      let target = @vvref[dc] * drive / supply
+      echo error $code $&k d$bit $&plate $&target
     end
     meas tran plate find v(lsb) at=$&t
     meas tran drive find v(tap) at=$&t
-    let error = abs(plate - drive)
-    if error > worst
-      let worst = error
-    end
+    echo error $code $&k lsb $&plate $&drive
     let k = k + 1
   end
 end
-let settle_lsb = worst / lsb_v
-let plate_low_v = lowest
-let plate_high_v = highest
-print settle_lsb
-print plate_low_v
-print plate_high_v
+echo range 0 $&@vvref[dc]
 .endc
 .end

@@ -24,14 +24,8 @@ foreach level 0.5 255.5
   tran 1n $&t_rel1 0 1n
   meas tran c1a find v(c1) at=$before
   meas tran c1b find v(c1) at=$after
-  let step = (c1b - c1a) * 1000
-  set step_$level = "$&step"
+  echo injection $level $&c1a $&c1b
 end
-let step_low_mv = $step_0.5
-let step_high_mv = $step_255.5
-let injection_lsb = abs(step_high_mv - step_low_mv) / (lsb_v * 1000)
-print step_low_mv
-print step_high_mv
-print injection_lsb
+echo range 0 $&@vvref[dc]
 .endc
 .end

@@ -34,26 +34,16 @@ xarray x c1 d7 d6 d5 d4 d3 lsb 0 capdac
 xdut vdd 0 x pre_n az1 az2 az3 clr lat out comparator
 
 .control
-let lsb_v = @vvref[dc] / 256
 let tstop = 5 * t_frame
 tran 1n $&tstop 0 2n
-let worst = 0
 * conversions 1 and 3 follow a step, 2 and 4 the same input
 foreach frame 1 2 3 4
   let t = $frame * t_frame + t_open
-  meas tran c1_$frame find v(c1) at=$&t
-  meas tran vin_$frame find v(vin) at=$&t
-  meas tran x_$frame find v(x) at=$&t
+  meas tran plate find v(c1) at=$&t
+  meas tran input find v(vin) at=$&t
+  meas tran top find v(x) at=$&t
+  echo track $frame $&plate $&input $&top
 end
-let c1_down_lsb = abs(c1_1 - vin_1) / lsb_v
-let c1_up_lsb = abs(c1_3 - vin_3) / lsb_v
-let x_down_lsb = abs(x_1 - x_2) / lsb_v
-let x_up_lsb = abs(x_3 - x_4) / lsb_v
-let track_lsb = max(max(c1_down_lsb, c1_up_lsb), max(x_down_lsb, x_up_lsb))
-print c1_down_lsb
-print c1_up_lsb
-print x_down_lsb
-print x_up_lsb
-print track_lsb
+echo range 0 $&@vvref[dc]
 .endc
 .end

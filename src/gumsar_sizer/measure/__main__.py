@@ -6,7 +6,7 @@ from gumsar_sizer.measure import MeasureError, capdac, comparator, dacsw
 
 BENCHES = {"offset": comparator.offset, "release": comparator.release, "overdrive": comparator.overdrive,
            "memory": comparator.memory, "startup": comparator.startup, "weights": capdac.weights,
-           "moving": dacsw.moving}
+           "moving": dacsw.moving, "drive": dacsw.drive, "track": dacsw.track, "injection": dacsw.injection}
 
 
 def main(argv=None):
