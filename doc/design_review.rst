@@ -92,7 +92,7 @@ The second review worked four further cases, which were filed together as one is
      - Status
    * - 1
      - An input that still moves after the first release moves X. The first stage saturates, and the later stages store the saturated level as their zero.
-     - At cell level by dacsw and the sampling order in which the input switch opens first. The moving bench ramps the input at up to 0.38 V/us through the sample and release phases, and the rows dacsw_aperture and dacsw_moving hold the fitted delay and what it leaves. The injection of the input switch is held by dacsw_injection. Both moving rows miss at ss_hot and stand on the pending list with their figures (section Figures of *dacsw: input switch and bottom-plate drivers*), as does the converter part (sar_logic and the sine of the convert bench), under miss:review_moving_input.
+     - At cell level by dacsw and the sampling order in which the input switch opens first. The moving bench ramps the input at up to 0.38 V/us through the sample and release phases, and the rows dacsw_aperture and dacsw_moving hold the fitted delay and what it leaves. The injection of the input switch is held by dacsw_injection. Both are met at every corner, with 58.8 ns and 0.108 LSB at ss_hot (section Figures of *dacsw: input switch and bottom-plate drivers*), where the old order shifts the flip by up to 18.6 LSB or finds no flip at all (*Sampling order: moving input and first-stage injection* under runs/). The converter part (sar_logic and the sine of the convert bench) is not built yet and stays on the pending list under miss:review_moving_input.
    * - 2
      - No corner run tests a fine decision that comes straight after a large overdrive.
      - The comparator part is covered by the overdrive testbench and the rows comparator_overdrive, comparator_overdrive_tt_3v6, comparator_overdrive_ff_hot and comparator_overdrive_ss_cold (the shift of the fine decision after a 64 LSB overdrive), all met (section Simulated figures of *Comparator*). The runs that led there are recorded in *Comparator variants and runs* under runs/. The converter part, T(64) and T(192) at every corner at 125 kS/s, is not built yet (step 6) and is on the pending list.

@@ -38,8 +38,8 @@ def netlist(sizes):
         cell.add("idn", "nfet", "c1 smpb c1 vss", switch["dummy"]["nmos"], "input")
         cell.add("idp", "pfet", "c1 smp c1 vdd", switch["dummy"]["pmos"], "input")
 
-    # c1 floats from the opening of the input switch to conv, so the nfet to vss is a stack, whose leakage at
-    # 125 C is a fraction of that of one device with the same on-resistance
+    # c1 floats from the opening of the input switch to conv, so the nfet to vss is a stack of two, which leaks
+    # less at 125 C than a single device of the same width
     ground = size["ground"]
     chain = ["c1"] + [f"ig{k + 1}" for k in range(ground.count("stack") - 1)] + ["vss"]
     for k in range(len(chain) - 1):

@@ -6,7 +6,7 @@ The preamplifier has three common-source stages, each an nfet_g5v0d10v5 input wi
 
 The last stage output o3 is compared with vr, the output of a diode-connected replica of a later stage. A differential pair with a mirror load (dn0, dn1, dp0, dp1) turns o3 - vr into a single-ended swing at m, which drives a common-source pfet (ds) against a current sink (dk) on the bias line nd. The pfet is wider than the mirror, so that r rests high at balance and swings from rail to rail, and an inverter makes rb from r. After a trial far from balance r falls through its whole swing at the current of the sink, so the sink is twice as wide as the bias diode of nd, 0.29 uA at tt. Both latch inputs reach the rails at every corner and supply. A strongarm latch resolves r and rb while lat is high, and a set-reset latch of two NAND gates holds the decision while the strongarm latch is reset. The port clr is kept in the port list and drives nothing in the present cell.
 
-All bias comes from vdd. A beta-multiplier of nfets with a 4:1 ratio and a res_high_po resistor of nine segments sets about 0.29 uA in its gate lines nb and pb. Stages 1 and 2 each have a load line of their own (pa1, pa2), made by an nfet mirror of nb into a diode-connected pfet, and stage 3 and the replica, which copies it, share the line of stage 2 (a stage without a line of its own in design/sizes.yaml takes the line of the stage before it). The load of stage 1 is a narrow, short pfet (1 um by 0.9 um) and that of stage 2 a narrow one (1 um by 2 um). After a trial far from balance the output of a stage moves by up to a volt, and the load's gate-drain capacitance carries that swing onto its line. The line's diode follows with a gm several times smaller than the load's, so the load's gate-drain capacitance counts several times over at the output. A load of 1 um width has a quarter of the gate-drain capacitance of a 4 um load, and at 0.9 um length it carries 1.58 uA in stage 1 at tt. Stage 2 draws 0.75 uA at tt, stage 3 twice the line current and the replica half of it. The swing of o3 reaches the shared line through the gate-drain overlap of the 2 um load of stage 3, and the rows that hold an overdrive (comparator_overdrive and its conditions) are met with it; sharing the line saves its 0.43 uA at ff with 3.0 V and 125 C. The lines carry no decoupling capacitor, because a decoupled line takes longer than a bit cycle to recover from an overdrive. The driver takes its pfet bias from pb and has its own nfet bias line nd for its tail and sink, decoupled to vss.
+All bias comes from vdd. A beta-multiplier of nfets with a 4:1 ratio and a res_high_po resistor of nine segments sets about 0.29 uA in its gate lines nb and pb. Stages 1 and 2 each have a load line of their own (pa1, pa2), made by an nfet mirror of nb into a diode-connected pfet, and stage 3 and the replica, which copies it, share the line of stage 2 (a stage without a line of its own in design/sizes.yaml takes the line of the stage before it). The load of stage 1 is a narrow, short pfet (1 um by 0.9 um) and that of stage 2 a narrow one (1 um by 2 um). After a trial far from balance the output of a stage moves by up to a volt, and the load's gate-drain capacitance carries that swing onto its line. The line's diode follows with a gm several times smaller than the load's, so the load's gate-drain capacitance counts several times over at the output. A load of 1 um width has a quarter of the gate-drain capacitance of a 4 um load. The line diode of stage 1 is 4 um long, so that the load of 0.9 um length carries 2.10 uA at tt, a third more than with a line diode of 3 um, because the current of stage 1 sets how far X moves while a moving input is sampled (rows dacsw_aperture and dacsw_moving of *dacsw: input switch and bottom-plate drivers*). Stage 2 draws 0.75 uA at tt, stage 3 twice the line current and the replica half of it. The swing of o3 reaches the shared line through the gate-drain overlap of the 2 um load of stage 3, and the rows that hold an overdrive (comparator_overdrive and its conditions) are met with it; sharing the line saves its 0.43 uA at ff with 3.0 V and 125 C. The lines carry no decoupling capacitor, because a decoupled line takes longer than a bit cycle to recover from an overdrive. The driver takes its pfet bias from pb and has its own nfet bias line nd for its tail and sink, decoupled to vss.
 
 The start-up is a stack of six long pfets (sp0 to sp5) from vdd to the node st, with their gates at vss, a sense nfet sn0 from st to vss with its gate on nb, and a kick nfet sn1 from pb to nb with its gate on st. While the bias is off, the pull-up lifts st and sn1 draws current out of pb into nb, which starts the beta-multiplier; once the bias runs, sn0 holds st near vss and sn1 is off. The sense device is 8 um wide (two pieces of 4 um). The pull-up's gates see the whole supply, so a narrower sense device loses to it at -40 C, st rises above nb and sn1 keeps feeding the bias. The rows comparator_startup_off and comparator_startup_off_ss_cold hold st at least 0.3 V below nb in auto-zero.
 
@@ -27,7 +27,7 @@ Before stage 1 is closed, a pfet precharges X to vdd. Stage 1 then pulls X down 
 
 ## Phases
 
-The benches run a conversion in 8 us, the 125 kS/s at which the Timing section of the architecture closes the timing, with a sample phase of four cycles, so that a conversion takes twelve cycles and a bit cycle lasts 667 ns. The input switch of dacsw opens first, while stage 1 still holds X in unity feedback, and the stages are then released in order, timed back from the first trial: stage 3 is released 30 ns before it, stage 2 600 ns before that, stage 1 560 ns earlier still and the input switch 450 ns before stage 1. Each spacing is at least five time constants at the slowest condition of the one it follows: the closed-loop time constant of stage 1 with C1 floating for gap0 (450 ns), and the open-loop time constant of the stage released before for gap1 and gap2 (row comparator_spacing). A sample phase of three cycles would leave X less than 500 ns after the precharge before the input switch opens. Stage 1 is closed in unity feedback from 50 ns to 1477 ns, and the rows comparator_settling and comparator_settling_ss_cold (bench settle) hold X within 0.6 mV (1/8 LSB at X) of the level at which it settles when az1 stays closed. The plates settle in the first tdac (100 ns) of each bit cycle, and the latch is strobed 25 ns before its end, which leaves the preamplifier 542 ns after the plates have settled. In runs of the overdrive bench on the working tree during this change (`signoff sim signoff/sar_adc.toml overdrive` at ss_hot with -40 C), the shift of the fine decision after an overdrive reached 0.079 LSB with the strobe 100 ns before the end, as in the earlier timing of eleven cycles. With the strobe 40 ns before the end it was 0.041 LSB while dacsw pulled c1 down through one nfet of 0.42 um by 1.0 um, and 0.069 LSB with the present stack, which pulls c1 down faster. With 25 ns it is 0.061 LSB, the row's figure, within the limit of 1/16 LSB but with little margin. The current bench runs the same twelve cycles in 10 us (100 kS/s), as its row asks. The timing is defined once, in benches/comparator/timing.inc, where each bench's bit cycle is the conversion time over the number of cycles; benches/comparator/phases.inc derives every instant from it and hands the instants that the measurements need to the control sections, and tests/test_timing.py holds the conversion time to 125 kS/s, the input switch and the releases inside the sample phase and the plates' share before the strobe. Times are from the start of the conversion.
+The benches run a conversion in 8 us, the 125 kS/s at which the Timing section of the architecture closes the timing, with a sample phase of four cycles, so that a conversion takes twelve cycles and a bit cycle lasts 667 ns. The input switch of dacsw opens first, while stage 1 still holds X in unity feedback, and the stages are then released in order, timed back from the first trial: stage 3 is released 30 ns before it, stage 2 600 ns before that, stage 1 560 ns earlier still and the input switch 450 ns before stage 1. Each spacing is at least five time constants at the slowest condition of the one it follows: the closed-loop time constant of stage 1 with C1 floating for gap0 (450 ns), and the open-loop time constant of the stage released before for gap1 and gap2 (row comparator_spacing). A sample phase of three cycles would leave X less than 500 ns after the precharge before the input switch opens. Stage 1 is closed in unity feedback from 50 ns to 1477 ns, and the rows comparator_settling and comparator_settling_ss_cold (bench settle) hold X within 0.6 mV (1/8 LSB at X) of the level at which it settles when az1 stays closed. The plates settle in the first tdac (100 ns) of each bit cycle, and the latch is strobed 25 ns before its end, which leaves the preamplifier 542 ns after the plates have settled. In runs of the overdrive bench on the working tree during this change (`signoff sim signoff/sar_adc.toml overdrive` at ss_hot with -40 C), the shift of the fine decision after an overdrive reached 0.079 LSB with the strobe 100 ns before the end, as in the earlier timing of eleven cycles. With the strobe 40 ns before the end it was 0.041 LSB while dacsw pulled c1 down through one nfet of 0.42 um by 1.0 um, and 0.069 LSB with the present stack, which pulls c1 down faster. With 25 ns it was 0.061 LSB with that stack, and with the present sizes (a stack of 0.6 um nfets and a third more current in stage 1) it is 0.016 LSB, the row's figure. The current bench runs the same twelve cycles in 10 us (100 kS/s), as its row asks. The timing is defined once, in benches/comparator/timing.inc, where each bench's bit cycle is the conversion time over the number of cycles; benches/comparator/phases.inc derives every instant from it and hands the instants that the measurements need to the control sections, and tests/test_timing.py holds the conversion time to 125 kS/s, the input switch and the releases inside the sample phase and the plates' share before the strobe. Times are from the start of the conversion.
 
 | Phase | Time |
 |---|---|
@@ -45,7 +45,7 @@ The benches run a conversion in 8 us, the 125 kS/s at which the Timing section o
 
 The input switch opens 450 ns before the first-stage auto-zero switch, so C1 floats when az1 opens, and X then sees only the capacitance of the array beside C1 and its own parasitic capacitance, about 0.80 pF (1.44 pF less the 0.64 pF of C1). The charge q that az1 leaves on X is therefore no longer stored exactly. It moves X by q/(Ctot - C1), and because stage 2 stores X after that step while the trials load X with the whole array, the flip input moves by the same voltage. The first-stage switch is the minimum transmission gate (0.42 um by 0.5 um for each device) without dummies.
 
-The hand figure of q is dominated by the device that opens last. The pfet, whose gate az1b follows az1 through an inverter, opens after the nfet, so its overlap charge (cgso of 0.16 fF/um to 0.43 fF/um in the kit's models, 0.07 fF to 0.18 fF for 0.42 um, times the 3.0 V of the edge, 0.2 fC to 0.55 fC) and about half of its channel charge (2.98 fF/um2 from toxe of 11.6 nm, times 0.21 um2 and about 0.4 V of overdrive at tt and 3.0 V, halved, 0.13 fC) reach X. The channel charge of the nfet, of about the same size, leaves while the pfet still holds X. The hand figure of 0.3 fC to 0.7 fC gives 0.4 mV to 0.9 mV at X. The second simulation runs/kick.sp (`sh runs/kick.sh`, section Steps at the opening of the input switch and of the first-stage switch of *Sampling order: moving input and first-stage injection*) gives 0.81 mV to 1.08 mV 20 ns after the release and 0.55 mV to 0.67 mV when stage 2 is released, which is 0.047 LSB to 0.057 LSB referred to VIN. This is the remaining first-stage injection inside comparator_residual, which the offset bench measures against VREF W(d7)/W(C1).
+The hand figure of q is dominated by the device that opens last. The pfet, whose gate az1b follows az1 through an inverter, opens after the nfet, so its overlap charge (cgso of 0.16 fF/um to 0.43 fF/um in the kit's models, 0.07 fF to 0.18 fF for 0.42 um, times the 3.0 V of the edge, 0.2 fC to 0.55 fC) and about half of its channel charge (2.98 fF/um2 from toxe of 11.6 nm, times 0.21 um2 and about 0.4 V of overdrive at tt and 3.0 V, halved, 0.13 fC) reach X. The channel charge of the nfet, of about the same size, leaves while the pfet still holds X. The hand figure of 0.3 fC to 0.7 fC gives 0.4 mV to 0.9 mV at X, within a factor of 2 of the simulated step. The second simulation runs/kick.sp (`sh runs/kick.sh`, section Steps at the opening of the input switch and of the first-stage switch of *Sampling order: moving input and first-stage injection*) gives 0.78 mV to 1.00 mV 20 ns after the release and 0.57 mV to 0.68 mV when stage 2 is released, which is 0.049 LSB to 0.058 LSB referred to VIN (commit 5bbf508). This is the remaining first-stage injection inside comparator_residual, which the offset bench measures against VREF W(d7)/W(C1).
 
 A gate of twice the width (0.84 um) with dummies of 0.42 um on X for both devices, driven in antiphase, was tried. It moved X by 1.9 mV to 2.2 mV at the release, twice as much, and the offset at ss with -40 C rose to 0.40 LSB. The dummies are driven by the same edges as the switch and turn on while it still conducts, and the run did not separate the causes further. The minimum gate was kept.
 
@@ -56,17 +56,17 @@ The figures below are first-order estimates. The simulated figures are in the ne
 | Quantity | Estimate | Budget |
 |---|---|---|
 | bias current | 0.29 uA: n UT ln 4 = 54 mV (n = 1.5) across 188 kΩ (nine segments of 20.9 kΩ) | |
-| supply current | 4.8 uA: bias core 0.58, two line mirrors 0.58, stage 1 1.03 (a load of 3.3 times the W/L of its line diode), stage 2 0.61 (twice), stage 3 0.61 (twice, on the line of stage 2), replica 0.15, latch driver 0.73 (its bias line 0.15, tail 0.29, sink 0.29), start-up pull-up 0.3, precharge of 1.44 pF by 1.5 V at 100 kHz 0.22 | 8 uA |
-| stage gain | about 12 for stage 1: a transconductance of 18.5 uS at 1.58 uA, halved by the diode in its source, against 0.8 uS of drain conductance from the input device and 0.8 uS from the 0.9 um load (an Early voltage of about 2 V on each); about 11 for stage 2, a gm of 16 uS at 1 uA against 0.7 uS of drain conductance (an Early voltage of about 2 V on each device) and 0.8 uS from ad2, taking its share of the current (5 %) from the operating point below; about 32 for stage 3 | |
+| supply current | 5.1 uA: bias core 0.58, two line mirrors 0.58, stage 1 1.28 (a load of 4.4 times the W/L of its line diode), stage 2 0.61 (twice), stage 3 0.61 (twice, on the line of stage 2), replica 0.15, latch driver 0.73 (its bias line 0.15, tail 0.29, sink 0.29), start-up pull-up 0.3, precharge of 1.44 pF by 1.5 V at 100 kHz 0.22 | 8 uA |
+| stage gain | about 12 for stage 1: a transconductance of 24.6 uS at 2.10 uA, halved by the diode in its source, against 1.05 uS of drain conductance from the input device and 1.05 uS from the 0.9 um load (an Early voltage of about 2 V on each); about 11 for stage 2, a gm of 16 uS at 1 uA against 0.7 uS of drain conductance (an Early voltage of about 2 V on each device) and 0.8 uS from ad2, taking its share of the current (5 %) from the operating point below; about 32 for stage 3 | |
 | attenuation of a coupling | 0.43 into i2 and 0.40 into i3: cc of 19.8 fF against the next input's gate (4 fF for an2, 2 fF for an3), its gate-drain capacitance multiplied by the stage gain (1.2 fF times 11, 0.6 fF times 32) and about 9 fF of wiring | |
-| open-loop time constant of stage 1 | about 26 ns: 0.63 MΩ (the two drain conductances above) on about 41 fF while stage 2 is still in auto-zero and holds i2 (cc1, 18 fF; the drains and the switches, 10 fF; 13 fF of wiring) | 130 ns for gap1 (650 ns), 120 ns for gap2 (600 ns) |
-| closed-loop time constant of stage 1 in auto-zero | about 98 ns at ss_hot: the 1.44 pF at X (64 units of 19.96 fF and 13 % beside them, from the residue per LSB of the hold bench) over the 14.7 uS of stage 1 (1.65 uA at n UT = 51 mV, halved by the diode in the source); the settle deck at ss_hot gave 0.754 mV, 0.544 mV and 0.414 mV with stage 1 released 650 ns, 600 ns and 560 ns before stage 2 (`signoff sim signoff/sar_adc.toml settle --corner ss_hot` on the extracted cells of commit 9936c8a with gap1 set to each), a decay of about 150 ns | X within 0.6 mV after the 942 ns that az1 is closed |
-| injection of az1 on X | 0.6 mV: half of 1.2 fC of channel charge plus 0.3 fC of overlap on 1.44 pF, 0.12 LSB referred to VIN, stored by stage 2 | |
+| open-loop time constant of stage 1 | about 20 ns: 0.48 MΩ (the two drain conductances above) on about 41 fF while stage 2 is still in auto-zero and holds i2 (cc1, 18 fF; the drains and the switches, 10 fF; 13 fF of wiring) | 112 ns for gap1 (560 ns), 120 ns for gap2 (600 ns) |
+| closed-loop time constant of stage 1 in auto-zero | about 66 ns at ss_hot: the 1.44 pF at X (64 units of 19.96 fF and 13 % beside them, from the residue per LSB of the hold bench) over the 21.7 uS of stage 1 (2.21 uA at n UT = 51 mV, halved by the diode in the source); with C1 floating after the input switch opens, the release bench measures 68 ns there (tau0), more than the 0.8 pF beside C1 alone would give, which these runs do not explain | gap0 (450 ns) at least five of these; X within 0.6 mV after the 1427 ns that az1 is closed |
+| injection of az1 on X | 0.4 mV to 0.9 mV: 0.3 fC to 0.7 fC from the pfet, which opens last, on the 0.8 pF beside C1, left in the flip input because C1 floats (section Offset storage with C1 floating) | 0.1 LSB with the rest of the comparator |
 | injection of az3 on i3 | about 20 mV on 42 fF without the dummy; divided by the gains and attenuations of stages 1 and 2 (12 x 0.43 x 10 x 0.40 = 21), 1 mV at X or 0.18 LSB, which is why stage 3 has a dummy switch | 0.1 LSB |
 | latch and replica offset | 30 mV divided by the gain from X to o3 (21 x 32, about 670), 0.008 LSB | |
 | resolution | 1/16 LSB at VIN is 0.37 mV at X, about 0.35 V at o3 in the linear limit, so the trial is limited by settling, not gain | 1/16 LSB |
 
-The simulated supply current is 5.07 uA at tt in the sign-off run of commit 694d359 (`signoff run signoff/sar_adc.toml` after `make all`), 6 % above the estimate, most of it in stage 1, whose 0.9 um load carries 1.58 uA against the 1.03 uA that its W/L gives. The operating point of the schematic in auto-zero, from `signoff sim signoff/sar_adc.toml op --corner tt,ss_hot,ff_cold --schematic --samples 0` at commit 52af027, gives stage currents of 1.58 uA and 0.75 uA at tt, a share of the diode of 0.6 % in stage 1 (0.2 % to 1.6 % over the three corners) and 4.8 % in stage 2 (4.4 % to 5.1 %), and a gain of stage 2 of 10.4 at tt (9.6 to 11.4), against 22 without the diode's gm. In stage 1 the diode's gm is a small part of the output conductance at balance, and at ss with 3.0 V and -40 C, where o1 lies 0.19 V below its auto-zero level during the trials, it carries only picoamperes; it serves to bound o1 after a trial far below balance,. The settling of stage 1 in the release bench of the sign-off run is 63 ns at tt, 2.4 times the estimate, which leaves out the load line, on which o1 acts through the load's gate-drain capacitance, and takes the drain conductances from an Early voltage of 2 V.
+The simulated supply current is 5.65 uA at tt in the sign-off run of commit 5bbf508 (`signoff run signoff/sar_adc.toml` after `make all`), 11 % above the estimate, most of it in stage 1, whose 0.9 um load carries 2.10 uA against the 1.28 uA that its W/L gives. The operating point of the schematic in auto-zero, from `signoff sim signoff/sar_adc.toml op --corner tt,ss_hot,ff_cold --schematic --samples 0` at commit 5bbf508, gives stage currents of 2.10 uA and 0.75 uA at tt, a share of the diode of 0.6 % in stage 1 (0.2 % to 1.6 % over the three corners) and 4.8 % in stage 2 (4.4 % to 5.1 %), and a gain of stage 2 of 10.4 at tt (9.6 to 11.4), against 22 without the diode's gm. In stage 1 the diode's gm is a small part of the output conductance at balance, and at ss with 3.0 V and -40 C, where o1 lies 0.19 V below its auto-zero level during the trials, it carries only picoamperes; it serves to bound o1 after a trial far below balance,. The settling of stage 1 in the release bench of the sign-off run is 48 ns at tt, 2.4 times the estimate, which leaves out the load line, on which o1 acts through the load's gate-drain capacitance, and takes the drain conductances from an Early voltage of 2 V.
 
 The X-referred size of one LSB is VREF/256 times C1 over the total capacitance at X, 5.86 mV for the drawn ratio of one half. The hold bench measures it in the same run as one step of the LSB plate.
 
@@ -112,30 +112,30 @@ Most of the capacitance of i2 and i3 is to vss, through the shields, and most of
 
 ## Simulated figures
 
-All figures are from the extracted comparator, capdac and dacsw, from `signoff run signoff/sar_adc.toml` after `make all` on the tree of commit ce48548, with the benches at 125 kS/s and the input switch opened first (section Phases). The rows with samples are judged on 20 mismatch samples at tt, the others at the three corners without mismatch, and each row named after a condition (tt_3v6, ff_hot, ss_cold) at its one corner with the supply and temperature given in its configuration. The figures per corner come from the same run's values. Every comparator row is met.
+All figures are from the extracted comparator, capdac and dacsw, from `signoff run signoff/sar_adc.toml` after `make all` on the tree of commit 5bbf508, with the benches at 125 kS/s and the input switch opened first (section Phases). The rows with samples are judged on 20 mismatch samples at tt, the others at the three corners without mismatch, and each row named after a condition (tt_3v6, ff_hot, ss_cold) at its one corner with the supply and temperature given in its configuration. The figures per corner come from the same run's values. Every comparator row is met.
 
 | Row | Limit | tt | ss_hot | ff_cold | At the supply and temperature ends |
 |---|---|---|---|---|---|
 | offset, worst of 20 samples at tt | 0.25 LSB | 0.117 | | | |
-| offset_corners | 0.25 LSB | 0.023 | 0.039 | 0.023 | 0.023 at tt and 3.6 V, 0.055 at ff_cold with 3.0 V and 125 C, 0.039 at ss_hot with -40 C |
-| comparator_residual, worst of 20 samples at tt | 0.1 LSB | 0.024 | | | |
-| comparator_residual_corners | 0.1 LSB | 0.006 | 0.057 | 0.004 | 0.006 at tt and 3.6 V, 0.078 at ff_cold with 3.0 V and 125 C |
+| offset_corners | 0.25 LSB | 0.023 | 0.008 | 0.023 | 0.008 at tt and 3.6 V, 0.039 at ff_cold with 3.0 V and 125 C, 0.008 at ss_hot with -40 C |
+| comparator_residual, worst of 20 samples at tt | 0.1 LSB | 0.038 | | | |
+| comparator_residual_corners | 0.1 LSB | 0.005 | 0.026 | 0.004 | 0.011 at tt and 3.6 V, 0.062 at ff_cold with 3.0 V and 125 C |
 | comparator_memory | 1/16 LSB | 0 | 0 | 0 | |
-| comparator_x_range | at least 0 V | 0.76 | 0.69 | 0.73 | |
-| comparator_settling | at most 0.6 mV | 0.007 | 0.006 | 0.011 | 0.003 at ss_hot with -40 C |
-| comparator_release | 0.1 LSB | 0.034 | 0.037 | 0.049 | 0.069 at ff_cold with 3.0 V and 125 C |
-| comparator_spacing | at least 5 | 7.26 | 5.02 | 10.8 | 5.10 at ss_hot with -40 C |
-| comparator_overdrive | 1/16 LSB | 0.003 | 0.010 | 0.002 | 0.006 at tt and 3.6 V, 0.027 at ff_cold with 3.0 V and 125 C, 0.061 at ss_hot with -40 C |
-| comparator_hold | 1/16 LSB | 0.001 | 0.0006 | 0.002 | |
-| comparator_current | 8 uA | 5.16 | 5.68 | 5.21 | 5.46 at tt and 3.6 V, 7.08 at ff_cold with 3.0 V and 125 C |
-| comparator_startup | at least 1 uA | 5.00 | 5.84 | 5.04 | |
+| comparator_x_range | at least 0 V | 0.91 | 0.74 | 0.99 | |
+| comparator_settling | at most 0.6 mV | 0.014 | 0.005 | 0.024 | 0.004 at ss_hot with -40 C |
+| comparator_release | 0.1 LSB | 0.039 | 0.036 | 0.044 | 0.067 at ff_cold with 3.0 V and 125 C |
+| comparator_spacing | at least 5 | 9.50 | 6.59 | 13.8 | 6.62 at ss_hot with -40 C |
+| comparator_overdrive | 1/16 LSB | 0.006 | 0.017 | 0.008 | 0.008 at tt and 3.6 V, 0.029 at ff_cold with 3.0 V and 125 C, 0.016 at ss_hot with -40 C |
+| comparator_hold | 1/16 LSB | 0.0008 | 0.00005 | 0.0012 | |
+| comparator_current | 8 uA | 5.65 | 6.23 | 5.72 | 5.93 at tt and 3.6 V, 7.93 at ff_cold with 3.0 V and 125 C |
+| comparator_startup | at least 1 uA | 5.53 | 6.40 | 5.55 | |
 | comparator_startup_off | at least 0.3 V | 0.78 | 0.69 | 0.83 | 0.88 at ss_hot with -40 C |
 
-comparator_residual is the flip input less VREF W(d7)/W(C1), with both weights from steps of the plates in the same run, so it holds the injection that C1 floating leaves (section Offset storage with C1 floating) and no mismatch of the array. The offset figure holds the mismatch of the 16-unit group against C1 in the extracted capdac, whose standard deviation is about 0.05 LSB (section Weights of *Capacitor array*). The least spacing ratio at ss_hot, 5.02, is that of gap0 to the closed-loop time constant of stage 1 with C1 floating (89.7 ns), and at ss_hot with -40 C, 5.10, that of gap0 as well (88.2 ns).
+comparator_residual is the flip input less VREF W(d7)/W(C1), with both weights from steps of the plates in the same run, so it holds the injection that C1 floating leaves (section Offset storage with C1 floating) and no mismatch of the array. The offset figure holds the mismatch of the 16-unit group against C1 in the extracted capdac, whose standard deviation is about 0.05 LSB (section Weights of *Capacitor array*). The least spacing ratio at ss_hot, 6.59, is that of gap0 to the closed-loop time constant of stage 1 with C1 floating (68.3 ns), and at ss_hot with -40 C, 6.62, that of gap2 to the step through stage 2 (90.6 ns). The comparator current at ff_cold with 3.0 V and 125 C lies 0.07 uA under its row, because stage 1 carries the current that the aperture row of dacsw needs.
 
-The auto-zero level of x is 1.59 V at tt, 1.41 V at ss_hot and 1.68 V at ff_cold (xrel of the hold bench). The residue of one LSB at x is 5.20 mV at tt, 5.37 mV at ss_hot and 5.01 mV at ff_cold in the hold bench, against 5.86 mV for the drawn ratio, so the capacitance at x beside the array, of the comparator input and of capdac's wiring together, is about 13 % of the array. The limit of comparator_settling, 0.6 mV, stays below 1/8 of the smallest of these.
+The auto-zero level of x is 1.62 V at tt, 1.45 V at ss_hot and 1.70 V at ff_cold (xrel of the hold bench). The residue of one LSB at x is 5.19 mV at tt, 5.36 mV at ss_hot and 5.00 mV at ff_cold in the hold bench, a step of vin by one LSB, against 5.86 mV for the drawn ratio, so the capacitance at x beside the array, of the comparator input and of capdac's wiring together, is about 13 % of the array. The limit of comparator_settling, 0.6 mV, stays below 1/8 of the smallest of these.
 
-The time constants behind comparator_spacing come from steps of x through the lsb plate of the array, which the release bench drives itself, tkick (20 ns) after the input switch opens (720 mV, while stage 1 holds x in unity feedback) and after the release of stages 1 and 2 (60 mV), each sampled tprobe (40 ns), 80 ns and 120 ns after the step. In the same run as the table, stage 1 in unity feedback with C1 floating settles with 62 ns at tt, 90 ns at ss_hot, 42 ns at ff_cold, 49 ns at ff_cold with 3.0 V and 125 C and 88 ns at ss_hot with -40 C, stage 1 alone with 60 ns, 64 ns, 49 ns, 37 ns and 98 ns, and the step through stages 1 and 2 with 64 ns, 75 ns, 49 ns, 32 ns and 112 ns.
+The time constants behind comparator_spacing come from steps of x through the lsb plate of the array, which the release bench drives itself, tkick (20 ns) after the input switch opens (720 mV, while stage 1 holds x in unity feedback) and after the release of stages 1 and 2 (60 mV), each sampled tprobe (40 ns), 80 ns and 120 ns after the step. In the same run as the table, stage 1 in unity feedback with C1 floating settles with 47 ns at tt, 68 ns at ss_hot, 32 ns at ff_cold, 37 ns at ff_cold with 3.0 V and 125 C and 67 ns at ss_hot with -40 C, stage 1 alone with 48 ns, 52 ns, 41 ns, 30 ns and 78 ns, and the step through stages 1 and 2 with 51 ns, 60 ns, 39 ns, 24 ns and 91 ns.
 
 The cells and variants that were tried on the way to these figures, with their runs, are recorded under runs/ in *Comparator variants and runs*.
 

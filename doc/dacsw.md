@@ -2,7 +2,7 @@
 
 dacsw drives the bottom plates of the capacitor array capdac. The bottom plate of C1 (c1) follows vin through a transmission gate (xin, xip) while smp is high and is pulled to vss by a stack of two nfets (xig0, xig1) while conv is high. Between the fall of smp and the rise of conv the plate floats and holds the sample. Each of the plates d7 to d3 is driven by an inverter between vref and vss (xd7n, xd7p and so on), which is itself driven from its bit input through an inverter on vdd, so that a plate is at vref while its bit is high. The plate of the LSB capacitor (lsb) is connected to the tap of the resistor string (tap) by a transmission gate while conv is high and held at vss by an nfet while it is low. The cell contains only nfet_g5v0d10v5 and pfet_g5v0d10v5 devices, and its sizes are the section dacsw of design/sizes.yaml.
 
-The input switch has a dummy of half its channel on c1 for each device (xidn, xidp), driven in antiphase, which takes back part of the charge that the switch leaves on c1 when it opens. The nfet stack to vss is there because c1 floats for more than a microsecond at 125 C. One nfet of the same on-resistance leaked enough charge off c1 at ff with 3.0 V and 125 C to move the comparator-only residual to 0.19 LSB, and a single nfet of 0.42 um by 1.0 um left c1 2.75 mV from vss 100 ns after the first trial at ss_hot (1/8 LSB is 1.46 mV).
+The input switch has a dummy of half its channel on c1 for each device (xidn, xidp), driven in antiphase, which takes back part of the charge that the switch leaves on c1 when it opens. The nfet to vss is a stack of two (0.6 um by 0.5 um each) because c1 floats for more than a microsecond at 125 C. A single nfet of 0.42 um by 0.5 um leaked enough charge off c1 at ff with 3.0 V and 125 C to move the comparator-only residual to 0.19 LSB, and a single nfet of 0.42 um by 1.0 um left c1 2.75 mV from vss 100 ns after the first trial at ss_hot (1/8 LSB is 1.46 mV). These runs were made on the working tree during this design and are not kept.
 
 ## Ports
 
@@ -29,54 +29,67 @@ Every digital input swings between vss and vdd, while vref is 3.0 V at every cor
 Every driver is fully on and the opposite device fully off at every corner, because each plate reaches the level it is driven to within 1/8 LSB in the settling window (row dacsw_settle). A driver that was partly off, or whose opposite device conducted, would leave its plate away from vref or vss and fail that row.
 
 ## Figures
-The figures are from `signoff run signoff/sar_adc.toml` after `make all` on the tree of commit ce48548, with the extracted comparator, capdac and dacsw at the three corners without mismatch. The cell measures 19.28 um by 45.43 um (876 um2, dacsw.area_um2 of the same run), and its DRC, LVS and extraction pass.
+
+The figures are from `signoff run signoff/sar_adc.toml` after `make all` on the tree of commit 5bbf508, with the extracted comparator, capdac and dacsw at the three corners without mismatch. The cell measures 19.28 um by 44.87 um (865 um2, dacsw.area_um2 of the same run), and its DRC, LVS and extraction pass. Every dacsw row is met.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
-| dacsw_track | 0.125 LSB | 0.0003 | 0.0032 | 0.0002 | track |
-| dacsw_settle | 0.125 LSB | 0.0006 | 0.0011 | 0.0003 | drive |
-| dacsw_injection | 0.1 LSB | 0.058 | 0.038 | 0.089 | injection |
-| dacsw_aperture | 60 ns | 45.5 | 73.3 (missed) | 27.3 | moving |
-| dacsw_moving | 0.125 LSB | 0.094 | 0.155 (missed) | 0.052 | moving |
+| dacsw_track | 0.125 LSB | 0.00002 | 0.0009 | 0.00001 | track |
+| dacsw_settle | 0.125 LSB | 0.0008 | 0.0043 | 0.0004 | drive |
+| dacsw_injection | 0.1 LSB | 0.058 | 0.032 | 0.087 | injection |
+| dacsw_aperture | 60 ns | 35.3 | 58.8 | 21.0 | moving |
+| dacsw_moving | 0.125 LSB | 0.075 | 0.108 | 0.023 | moving |
 
-dacsw_aperture and dacsw_moving miss at ss_hot and stand on the pending list with these figures. The aperture delay is the time by which the sample lags the input at the opening of the input switch. While the input moves, C1 drives a current of C1 times the slope into X, which stage 1 must sink or source through its auto-zero switch, and the level that X holds moves by that current over the conductance that holds it. C1 (0.64 pF) over the 14.7 uS of stage 1 at ss_hot gives 44 ns, and the simulated 73 ns is larger than that by an amount that these runs do not separate. At 0.38 V/us the current is 0.24 uA, a large part of the 1.65 uA of stage 1, so the shift is not quite proportional to the slope, and the error that the fitted delay leaves grows with it. Both are constraints of the sizer's search over the unit capacitor and the bias of stage 1.
+The decks echo their readings with six significant digits, about 10 uV near 3 V (0.001 LSB), which sets the resolution of the smallest figures of the table.
 
-The step of c1 when the input switch opens is 0.67 mV at 0.5 LSB and -0.01 mV at 255.5 LSB at tt, 0.03 mV and -0.41 mV at ss_hot, and 1.18 mV and 0.15 mV at ff_cold. Its part that does not depend on the input is an offset. The part that does, the row dacsw_injection, is a gain error of the input, which the gain budget of 0.1 LSB carries.
+The aperture delay is the time by which the sample lags the input at the opening of the input switch. While the input moves, C1 drives a current of C1 times the slope into X, which stage 1 sinks or sources through its auto-zero switch, and the level that X holds moves by that current over the conductance that holds it. The shifts of the flip at ss_hot are 0.91 LSB and -0.98 LSB at +0.19 V/us and -0.19 V/us, and 1.80 LSB and -2.02 LSB at +0.38 V/us and -0.38 V/us. At 0.38 V/us the current through C1 is 0.24 uA, a sizeable part of the current of stage 1, so the shifts of the two signs differ, and that difference is most of dacsw_moving. Both rows depend on the current of stage 1 at ss_hot, which the comparator's current row bounds at ff_cold with 3.0 V and 125 C. The runs that set it, each `signoff sim signoff/sar_adc.toml moving --corner ss_hot --samples 0` on a copy of the tree of commit 626acf8 with the sizes changed as given, are these:
 
-The drive bench puts each plate within 0.0011 LSB (13 uV) of its level 100 ns after every edge of the trials of code 255 and code 0. The largest of these errors is that of c1 in the sixth bit cycle of code 0, while X still drifts (section Hand calculations). The plates reach -0.21 V (plate_low_v at ff_cold) and 3.26 V (plate_high_v at ss_hot, 0.26 V above vref and vdd) during the edges, pushed through the array by the other plates, and return within the settling window.
+| Change from the sizes of commit 626acf8 | dacsw_aperture at ss_hot | dacsw_moving at ss_hot | comparator current at ff_cold, 3.0 V, 125 C |
+|---|---|---|---|
+| none (first-stage line 3.0 um long) | 73.3 ns | 0.155 LSB | 7.08 uA |
+| first-stage auto-zero nfet 0.84 um wide | 72.7 ns | 0.155 LSB | not run |
+| first-stage line 3.75 um long | 62.9 ns | 0.117 LSB | not run |
+| first-stage line 4.0 um long, c1 stack of 0.6 um | 58.8 ns | 0.108 LSB | 7.93 uA |
+| first-stage line 4.5 um long, c1 stack of 0.6 um | 53.3 ns | 0.075 LSB | 8.34 uA (over the 8 uA row) |
 
-The same moving bench with the old order, in which the input switch opens after the last release, shifts the flip by 1.5 LSB to 18.8 LSB, the same way for a rising and a falling input, and finds no flip at all at -0.38 V/us at tt and ff_cold (*Sampling order: moving input and first-stage injection* under runs/). With the new order every series flips and the shifts of the two signs are nearly opposite.
+A wider auto-zero switch does not shorten the delay, so the switch's resistance is not what sets it, and a longer line, which raises the current of stage 1, does. The line of 4.0 um meets both rows and the current row, the aperture and current rows with less than 3 % to spare. The first row is from the sign-off run of commit ce48548, whose sizes are those of commit 626acf8, and the last two rows ran at ff_cold with 3.0 V and 125 C as well, for the current. The choice between the unit capacitor and the bias of stage 1 belongs to the sizer's search.
+
+The step of c1 from the opening of the input switch to the release of stage 1 is 0.65 mV at 0.5 LSB and -0.03 mV at 255.5 LSB at tt, 0.28 mV and -0.10 mV at ss_hot, and 0.99 mV and -0.03 mV at ff_cold. Its part that does not depend on the input is an offset. The part that does, the row dacsw_injection, is a gain error of the input, which the gain budget of 0.1 LSB carries.
+
+The drive bench puts each plate within 0.0043 LSB (51 uV) of its level 100 ns after every edge of the trials of code 255 and code 0. At ss_hot the largest of these errors is that of c1 falling from 3.0 V at the first trial of code 255, and at tt and ff_cold that of c1 in the sixth bit cycle of code 0, while X still drifts (section Hand calculations). The plates reach -0.22 V and 3.29 V at ss_hot during the edges (plate_low_v and plate_high_v), pushed through the array by the other plates, which is 0.29 V above vref and vdd there, and return within the settling window.
+
+The same moving bench with the old order, in which the input switch opens after the last release, shifts the flip by several LSB, the same way for a rising and a falling input, and finds no flip at all over the input range at -0.38 V/us at tt and ff_cold (*Sampling order: moving input and first-stage injection* under runs/). With the new order every series flips and the shifts of the two signs are nearly opposite.
 
 ## Hand calculations
 
 ### Settling
 
-The hand calculation treats a plate as one resistor charging one capacitor. The resistance of a device is its large-signal average over the swing, taken as the time its DC current needs to discharge a fixed capacitor from 3.0 V to 1.46 mV (1/8 LSB), divided by that capacitance and by ln(3.0/1.46e-3) = 7.62. It comes from DC sweeps of the single devices on the kit models with the corner settings of the sign-off decks, the stack with its gate at vdd, the driver pfet with its gate at vss, its source at vref and its well at vdd, and the driver nfet with its gate at vdd. A transient discharge of 519 fF through the stack at ss_hot gives the same time within 1 %. The load of c1 is C1 and its 40.3 fF of coupling to x, in series with everything else on x (861 fF at ss_hot, because x floats), plus the 105 fF between c1 and vss, the substrate, the other plates and the switch devices. The load of d7 is found in the same way. The capacitances are those of the extracted netlist, with the unit of the kit's model (19.85 fF at tt, 23.48 fF at ss_hot, 16.61 fF at ff_cold).
+The hand calculation treats a plate as one resistor charging one capacitor. The resistance of a device is its large-signal average over the swing, taken as the time its DC current needs to discharge a fixed capacitor from 3.0 V to 1.46 mV (1/8 LSB), divided by that capacitance and by ln(3.0/1.46e-3) = 7.62. It comes from DC sweeps of the single devices on the kit models with the corner settings of the sign-off decks, the stack with its gate at vdd, the driver pfet with its gate at vss, its source at vref and its well at vdd, and the driver nfet with its gate at vdd. A transient discharge of 517 fF through the stack at ss_hot takes 56.6 ns, within 1 % of the 56.3 ns that the resistance gives. The load of c1 is C1 and its 40.3 fF of coupling to x, in series with everything else on x (861 fF at ss_hot, because x floats), plus the 103 fF to 104 fF between c1 and vss, the substrate, the other plates and the switch devices. The load of d7 is found in the same way. The capacitances are those of the extracted netlist, with the unit of the kit's model (19.85 fF at tt, 23.48 fF at ss_hot, 16.61 fF at ff_cold). The sweeps, the capacitance of the switch devices and the discharge are from `ngspice -b devices_CORNER.sp` and `ngspice -b devcap_CORNER.sp`, and the resistances, loads and hand times from `python3 resistance.py` and `python3 load.py CELLS CORNER` on the cells.spice of each corner of the drive run below. These are scratch files in build/hand and are not committed.
 
 | Corner | Stack | d7 pfet | d7 nfet | Load of c1 | c1 alone, hand | c1 with d7, hand | c1, simulated |
 |---|---|---|---|---|---|---|---|
-| tt | 5.22 kohm | 9.77 kohm | 6.53 kohm | 459 fF | 18.3 ns | 31.2 ns | 32.0 ns |
-| ss_hot | 8.42 kohm | 12.24 kohm | 10.75 kohm | 518 fF | 33.2 ns | 49.6 ns | 50.7 ns |
-| ff_cold | 3.65 kohm | 7.87 kohm | 4.58 kohm | 408 fF | 11.3 ns | 21.0 ns | 22.0 ns |
+| tt | 8.71 kohm | 9.77 kohm | 6.53 kohm | 458 fF | 30.4 ns | 40.0 ns | 42.2 ns |
+| ss_hot | 14.30 kohm | 12.24 kohm | 10.75 kohm | 517 fF | 56.3 ns | 68.6 ns | 74.1 ns |
+| ff_cold | 6.05 kohm | 7.87 kohm | 4.58 kohm | 405 fF | 18.7 ns | 25.8 ns | 27.4 ns |
 
-The times are those from the first trial of code 255 until c1 stays within 1/8 LSB of vss. The simulated times are from a copy of benches/dacsw/drive.sp, not committed, whose control section writes v(c1) and v(d7) at a 0.05 ns step over the first two bit cycles, run with `signoff sim` at tt, ss_hot and ff_cold on the extracted cells on the tree of commit ce48548. The hand figure for c1 alone falls short of the simulation by a factor of 1.5 to 1.95, because d7 rises at the same instant and both plates are coupled through x, so c1 settles with the slower mode of the network of c1, d7 and x. That mode, with the resistances of the table and the extracted capacitances, gives the column c1 with d7 within 5 % of the simulation. With the resistances at zero drain voltage (7.02 kohm for the stack and 10.57 kohm for the pfet at ss_hot) it gives a time constant of 5.52 ns, against 5.54 ns for the simulated tail of c1 between 30 mV and 3 mV.
+The times are those from the first trial of code 255 until c1 stays within 1/8 LSB of vss. The simulated times are from a copy of benches/dacsw/drive.sp, not committed, whose control section writes v(c1) and v(d7) at a 0.05 ns step over the first two bit cycles. It was run with `signoff sim build/hand/hand.toml drivewave --corner tt,ss_hot,ff_cold --samples 0 --out build/hand/drivewave2` on the extracted cells on the tree of commit 5bbf508, and read with `python3 settling.py`. The hand figure for c1 alone falls short of the simulation by a factor of 1.3 to 1.5, because d7 rises at the same instant and both plates are coupled through x, so c1 settles with the slower mode of the network of c1, d7 and x. That mode, with the resistances of the table and the extracted capacitances, gives the column c1 with d7 within 8 % of the simulation. With the resistances at zero drain voltage (11.94 kohm for the stack and 10.57 kohm for the pfet at ss_hot) it gives a time constant of 7.58 ns, against 7.67 ns for the simulated tail of c1 between 30 mV and 3 mV.
 
-In the hand calculation d7 alone takes 34.4 ns to rise through its pfet and 30.2 ns to fall through its nfet at ss_hot (369 fF), against 44.1 ns and 40.8 ns simulated in code 0, where c1 is held by the stack but still takes part through x. The sign-off figure settle_lsb is 0.00106 LSB (12.4 uV) at ss_hot, from `signoff sim signoff/sar_adc.toml drive --corner ss_hot --samples 0 --out build/hand/drive` on the same tree. The 3.0 V edge of c1 leaves only 1.2 uV at tdac. The largest error is that of c1 100 ns into the sixth bit cycle of code 0, when x still drifts by 0.17 mV in 50 ns and c1 carries C1 times that slope through the stack.
+In the hand calculation d7 alone takes 34.4 ns to rise through its pfet and 30.2 ns to fall through its nfet at ss_hot (369 fF), against 53.5 ns and 47.5 ns simulated in code 0, where c1 is held by the stack but still takes part through x. The sign-off figure settle_lsb is 0.00076 LSB at tt, 0.00432 LSB (50.6 uV) at ss_hot and 0.00036 LSB at ff_cold, from `signoff sim signoff/sar_adc.toml drive --corner tt,ss_hot,ff_cold --samples 0 --out build/hand/drive2` on the same tree. At ss_hot the largest error is that of c1 in the first bit cycle of code 255 (worst_code 1, worst_cycle 0, worst_plate 0), which is what the 3.0 V edge of c1 leaves at tdac. The simulated waveform accounts for it, since c1 reaches 1/8 LSB at 74.1 ns and falls with the 7.67 ns of its tail for the remaining 26 ns, to 50 uV. At tt and ff_cold the same edge leaves 0.24 uV and 0.03 uV. There the largest error is that of c1 100 ns into the sixth bit cycle of code 0 (worst_code 0, worst_cycle 5, worst_plate 0), 8.9 uV at tt and 4.2 uV at ff_cold, when x still drifts by 0.17 mV in 50 ns and c1 carries C1 times that slope through the stack. C1 times the slope of x at tdac, through the stack at zero drain voltage, gives 7.0 uV at tt and 3.5 uV at ff_cold. These slopes are from a second copy of the drive deck that writes v(c1) and v(x) of code 0 over the whole conversion, run with `signoff sim build/hand/hand.toml drivelate --corner tt,ss_hot,ff_cold --samples 0 --out build/hand/drivelate2` on the same tree and read with `python3 late.py`. At ss_hot the error of c1 in that cycle is 16.4 uV.
 
 ### Injection
 
-When smp falls, the conducting device of the input switch gives up its channel charge Q = Cox W L (Vgs - Vt). Cox follows from toxe (11.6 nm for the nfet and 11.75 nm for the pfet, 2.98 and 2.94 fF/um2), and Vt from an operating point of the device with both ends at the input and its body at vss or vdd. Near 0 V only xin conducts, and near 3.0 V only xip. The half-width dummy on c1 draws the channel charge of half a switch (Qd) from c1 as it turns on. If the channel charge split evenly between vin and c1, the dummy would cancel it except for the lower Vt of the narrower device. The step is the net charge over the capacitance of c1 with x held by stage 1, which is 32 Cu plus 146 fF of extracted coupling and switch devices (780 fF at tt, 897 fF at ss_hot, 677 fF at ff_cold). The limit on one side is the step if the whole channel charge went to vin (Qd over that capacitance) or to c1 (Q - Qd over it).
+When smp falls, the conducting device of the input switch gives up its channel charge Q = Cox W L (Vgs - Vt). Cox follows from toxe (11.6 nm for the nfet and 11.75 nm for the pfet, 2.98 and 2.94 fF/um2), and Vt from an operating point of the device with both ends at the input and its body at vss or vdd. Near 0 V only xin conducts, and near 3.0 V only xip. The half-width dummy on c1 draws the channel charge of half a switch (Qd) from c1 as it turns on. If the channel charge split evenly between vin and c1, the dummy would cancel it except for the lower Vt of the narrower device. The step is the net charge over the capacitance of c1 with x held by stage 1, which is 32 Cu plus 143 fF to 144 fF of extracted coupling and switch devices (779 fF at tt, 896 fF at ss_hot, 675 fF at ff_cold). The limit on one side is the step if the whole channel charge went to vin (Qd over that capacitance) or to c1 (Q - Qd over it). The operating points are from the same `ngspice -b devices_CORNER.sp`, and the hand figures from `python3 injection.py` in build/hand.
 
 | Corner | Input | Q | Qd | Even split, hand | One side, hand | Simulated |
 |---|---|---|---|---|---|---|
-| tt | 0.5 LSB (xin) | 3.07 fC | 1.56 fC | +0.03 mV | ±2.00 mV | +0.67 mV |
-| tt | 255.5 LSB (xip) | 2.54 fC | 1.29 fC | -0.03 mV | ±1.66 mV | -0.01 mV |
-| ss_hot | 0.5 LSB (xin) | 2.77 fC | 1.40 fC | +0.02 mV | ±1.57 mV | +0.03 mV |
-| ss_hot | 255.5 LSB (xip) | 2.83 fC | 1.43 fC | -0.02 mV | ±1.59 mV | -0.41 mV |
-| ff_cold | 0.5 LSB (xin) | 3.43 fC | 1.74 fC | +0.04 mV | ±2.57 mV | +1.18 mV |
-| ff_cold | 255.5 LSB (xip) | 2.37 fC | 1.21 fC | -0.04 mV | ±1.78 mV | +0.15 mV |
+| tt | 0.5 LSB (xin) | 3.07 fC | 1.56 fC | +0.03 mV | ±2.00 mV | +0.65 mV |
+| tt | 255.5 LSB (xip) | 2.54 fC | 1.29 fC | -0.03 mV | ±1.66 mV | -0.03 mV |
+| ss_hot | 0.5 LSB (xin) | 2.77 fC | 1.40 fC | +0.02 mV | ±1.57 mV | +0.28 mV |
+| ss_hot | 255.5 LSB (xip) | 2.83 fC | 1.43 fC | -0.02 mV | ±1.59 mV | -0.10 mV |
+| ff_cold | 0.5 LSB (xin) | 3.43 fC | 1.74 fC | +0.04 mV | ±2.58 mV | +0.99 mV |
+| ff_cold | 255.5 LSB (xip) | 2.37 fC | 1.21 fC | -0.04 mV | ±1.79 mV | -0.03 mV |
 
-The simulated steps are step_low_mv and step_high_mv from `signoff sim signoff/sar_adc.toml injection --corner tt,ss_hot,ff_cold --samples 0 --out build/hand/injection` on the tree of commit ce48548, which gives injection_lsb of 0.058, 0.038 and 0.089 LSB. The hand figure does not predict the step within a factor of 2. Every simulated step lies within the one-sided limit, but the even split gives 0.02 mV to 0.04 mV where the simulation gives up to 1.18 mV. Read against Q and Qd, the simulated steps put between 27 % and 55 % of the channel charge on c1 rather than half.
+The simulated steps are step_low_mv and step_high_mv from `signoff sim signoff/sar_adc.toml injection --corner tt,ss_hot,ff_cold --samples 0 --out build/hand/injection2` on the same tree, which gives injection_lsb of 0.058, 0.032 and 0.087 LSB. The deck echoes c1 to six significant digits, so step_high_mv is resolved only to 0.01 mV. The hand figure does not predict the step within a factor of 2. Every simulated step lies within the one-sided limit, but the even split gives 0.02 mV to 0.04 mV where the simulation gives up to 0.99 mV. It matches the simulated -0.03 mV at 255.5 LSB at tt and ff_cold within that resolution, while it falls short by a factor of 13 to 24 at 0.5 LSB and by a factor of about 7 at 255.5 LSB at ss_hot. Read against Q and Qd, the simulated steps put between 31 % and 50 % of the channel charge on c1 rather than half.
 
 The split depends on how fast the gate falls (2 ns in the testbench) against the time the channel needs to return its charge to vin, and on smpb following smp through an inverter, so that the dummy turns on after the switch has opened. The gate overlap of the switch (0.23 fF for xin, 0.76 fC at tt) is cancelled in the final charge by the two half-width overlaps of the dummy, so it shifts the step only through that timing. Note that BSIM holds about 20 % less channel charge than Cox W L (Vgs - Vt) at the same bias, which narrows the one-sided limit but does not change the even split.
 
