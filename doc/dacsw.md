@@ -24,7 +24,7 @@ smp and conv must never be high together, because vin would then be shorted to v
 
 ## Levels and device stress
 
-Every digital input swings between vss and vdd, while vref is 3.0 V at every corner. When a bit is low, the driver's pfet has its gate at vss and its source at vref, 3.0 V of gate drive. When a bit is high, its gate is at vdd, up to 0.6 V above its source, which turns it further off, and the nfet has the whole of vdd as gate drive. The n-well of every pfet is on vdd, at or above each of its terminals, so that no well junction is forward-biased in the steady state. No terminal of any device lies more than the larger of vdd and vref (3.6 V) from another in the steady state, against the 5 V gate and 10.5 V drain ratings of the g5v0d10v5 devices. During the edges of the trials the plates are pushed beyond the rails through the array, which the drive bench records as the lowest and highest plate level. These excursions are below a diode drop and last a few nanoseconds.
+Every digital input swings between vss and vdd, while vref is 3.0 V at every corner. When a bit is high, its inverter puts the driver's gates at vss, and the pfet has its source at vref, 3.0 V of gate drive. When a bit is low, the gates are at vdd, up to 0.6 V above the pfet's source, which turns it further off, and the nfet has the whole of vdd as gate drive. The n-well of every pfet is on vdd, at or above each of its terminals, so that no well junction is forward-biased in the steady state. No terminal of any device lies more than the larger of vdd and vref (3.6 V) from another in the steady state, against the 5 V gate and 10.5 V drain ratings of the g5v0d10v5 devices. During the edges of the trials the plates are pushed beyond the rails through the array, which the drive bench records as the lowest and highest plate level. These excursions stay below a diode drop, at most 0.29 V beyond a rail (section Figures).
 
 Every driver is fully on and the opposite device fully off at every corner, because each plate reaches the level it is driven to within 1/8 LSB in the settling window (row dacsw_settle). A driver that was partly off, or whose opposite device conducted, would leave its plate away from vref or vss and fail that row.
 
