@@ -10,21 +10,13 @@ MOVING = ("up1", "down1", "up2", "down2")
 def read_slopes(path):
     """Input slope of each series in V/us, from the lines 'slope NAME VALUE' that the deck echoed, each series once."""
     slopes = {}
-    for line in log_lines(path):
-        words = line.split()
-        if not words or words[0] != "slope":
-            continue
-        if len(words) != 3:
-            raise MeasureError(f"{path}: garbled line '{line.strip()}'")
-        name = words[1]
+    for line in tagged(log_lines(path), "slope"):
+        name, value = fields(path, line, 2)
         if name != STILL and name not in MOVING:
             raise MeasureError(f"{path}: slope of the unknown series {name}")
         if name in slopes:
             raise MeasureError(f"{path}: two slopes of {name}")
-        try:
-            slopes[name] = number(words[2], line)
-        except MeasureError as error:
-            raise MeasureError(f"{path}: {error}") from None
+        slopes[name] = reading(path, value, line)
     if missing := [name for name in (STILL,) + MOVING if name not in slopes]:
         raise MeasureError(f"{path}: no slope of {', '.join(missing)}")
     return slopes
@@ -37,8 +29,8 @@ def moving(log):
     its own slope (series up1, down1, up2 and down2) or held (series still). The error of a moving series is its flip
     less that of the still one, in volts. One delay through the origin is fitted to the errors against the slopes by
     least squares (aperture_ns), and the largest error left over is moving_lsb. A positive delay means the held
-    sample lags the input, for example through the time constant of the switch in track: it holds the input of an
-    earlier instant, so a rising input must stand higher at the opening to flip the comparator."""
+    sample lags the input: it holds the input of an earlier instant, so a rising input must stand higher at the
+    opening to flip the comparator."""
     path = Path(log)
     series, bounds, span = read_log(path)
     expect(path, series, (STILL,) + MOVING)
