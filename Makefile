@@ -1,5 +1,5 @@
 SIZES := design/sizes.yaml
-CELLS := comparator capdac dacsw
+CELLS := comparator capdac dacsw rdac
 CONFIGS := signoff/sar_adc.toml
 
 VENV := .venv

@@ -1,11 +1,11 @@
 from pathlib import Path
 
 from gumsar_sizer import layout
-from gumsar_sizer.cells import capdac, comparator, dacsw
+from gumsar_sizer.cells import capdac, comparator, dacsw, rdac
 from gumsar_sizer.circuit import load_sizes
 
 # every cell that the tool writes, in the order of the netlists
-CELLS = {"comparator": comparator, "capdac": capdac, "dacsw": dacsw}
+CELLS = {"comparator": comparator, "capdac": capdac, "dacsw": dacsw, "rdac": rdac}
 
 
 def netlists(sizes_path="design/sizes.yaml", folder="netlist", names=None):

@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 from gumsar_sizer import kit
 from gumsar_sizer.kit.devices import MODELS
 from gumsar_sizer.layout.rules import (CHAIN_MIN_LENGTH, COLUMN_PITCH, GATE_PAD, MIM_CLEARANCE, POLY_SPACING,
-                                       RES_PIN_SHIFT, RES_SPACING, VIA1_HALF, rotate, rotate_box, shift, units)
+                                       RES_PIN_SHIFT, RES_RING_MARGIN, RES_SPACING, VIA1_HALF, rotate, rotate_box, shift, units)
 
 
 @dataclass
@@ -109,19 +109,23 @@ def chain_ends(chain, roles):
     return first, last
 
 
+def resistor_array(w, l, count):
+    """Where the kit's generator puts count res_high_po bars of w by l side by side, in magic units from the centre:
+    the x of each bar, the y of the contacts at its ends (both signs) and the half sides of the guard ring."""
+    pitch = units(w + RES_SPACING)
+    body = units((l - 0.16) / 2)
+    xs = [(2 * k - count + 1) * pitch // 2 for k in range(count)]
+    return xs, body + units(1.08), units(w / 2 + 0.565) + (count - 1) * pitch // 2, body + units(2.725)
+
+
 def resistor_footprint(device, facing="up", chain=None):
     generator = kit.generator_limits()[kit.RES]["generators"].get(round(device.w, 2))
     if generator is None:
         raise ValueError(f"{device.name}: res_high_po has no generator for w={device.w:g}")
     chain = chain or [device]
     count = len(chain)
-    pitch = units(device.w + RES_SPACING)
-    body = units((device.l - 0.16) / 2)
-    ring_x = units(device.w / 2 + 0.565) + (count - 1) * pitch // 2
-    ring_y = body + units(2.725)
-    well = units(0.265)
-    contact = body + units(1.08)
-    xs = [(2 * k - count + 1) * pitch // 2 for k in range(count)]
+    xs, contact, ring_x, ring_y = resistor_array(device.w, device.l, count)
+    well = RES_RING_MARGIN
 
     # a chain runs up and down the kit's row of bars, joined at alternate ends in metal1;
     # two free ends at the same end of the bars are tapped apart so that their stubs
@@ -229,13 +233,17 @@ def footprints(cell, facing="up"):
             if device.pin("b") != well:
                 raise ValueError(f"{device.name}: every n-well is tied to {well}")
 
-    # a chain is placed where its first device stands in the list
-    leading = {chain[0].name: chain for chain in chains(cell)}
-    inside = {member.name for chain in leading.values() for member in chain}
+    # an array that the cell draws itself, and a chain, are placed where their first device stands in the list
+    arrays = {names[0]: build for names, build in hint(cell, "arrays")}
+    inside = {name for names, build in hint(cell, "arrays") for name in names}
+    leading = {chain[0].name: chain for chain in chains(cell) if not inside & {member.name for member in chain}}
+    inside |= {member.name for chain in leading.values() for member in chain}
     found = []
     for device in cell.devices:
         chain = leading.get(device.name)
-        if chain and device.kind == "res":
+        if device.name in arrays:
+            found.append(arrays[device.name](facing))
+        elif chain and device.kind == "res":
             found.append(resistor_footprint(device, facing, chain))
         elif chain:
             found.append(mos_chain_footprint(chain, facing))

@@ -56,6 +56,7 @@ METAL5_HALF = units(0.8)
 # series chains of long devices are drawn as one array of the kit generator
 CHAIN_MIN_LENGTH = 2.0
 RES_SPACING = 0.48
+RES_RING_MARGIN = units(0.265)
 POLY_SPACING = 0.21
 GATE_PAD = 1.0
 RES_PIN_SHIFT = units(0.3)

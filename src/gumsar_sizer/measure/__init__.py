@@ -144,3 +144,54 @@ def series_flips(log, names):
     if missing := [name for name in names if not found[name]["flip_found"]]:
         raise MeasureError(f"{log}: no flip in the series {', '.join(missing)}")
     return found, lsb
+
+
+def reading(path, word, line):
+    try:
+        return number(word, line)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+
+def fields(path, line, count):
+    """The words of a tagged line after its tag; a line with any other number of words is garbled."""
+    words = line.split()
+    if len(words) != count + 1:
+        raise MeasureError(f"{path}: garbled line '{line.strip()}'")
+    return words[1:]
+
+
+def choice(path, word, line, choices, what):
+    """The number in word, which must be one of choices."""
+    value = reading(path, word, line)
+    if value not in choices:
+        raise MeasureError(f"{path}: unknown {what} {word} in '{line.strip()}'")
+    return choices[choices.index(value)]
+
+
+def tagged(lines, tag):
+    return [line for line in lines if line.split()[:1] == [tag]]
+
+
+def single(path, lines, tag, count, what):
+    """The count numbers of the one line tagged tag that the deck echoed; what names the line when it is missing."""
+    found = tagged(lines, tag)
+    if not found:
+        raise MeasureError(f"{path}: no {what}")
+    if len(found) > 1:
+        raise MeasureError(f"{path}: two {tag} lines")
+    return [reading(path, word, found[0]) for word in fields(path, found[0], count)]
+
+
+def read_lsb(path, lines):
+    """One LSB in volts, from the line 'range LOW HIGH' that the deck echoed once."""
+    low, high = single(path, lines, "range", 2, "input range")
+    if not low < high:
+        raise MeasureError(f"{path}: empty input range from {low:g} to {high:g} V")
+    return (high - low) / CODES
+
+
+def missing_lines(path, what, names):
+    if names:
+        shown = ", ".join(names[:4]) + (f" and {len(names) - 4} more" if len(names) > 4 else "")
+        raise MeasureError(f"{path}: no {what} of {shown}")

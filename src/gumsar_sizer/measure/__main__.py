@@ -2,11 +2,13 @@ import os
 import sys
 from pathlib import Path
 
-from gumsar_sizer.measure import MeasureError, capdac, comparator, dacsw
+from gumsar_sizer.measure import MeasureError, capdac, comparator, dacsw, linearity, rdac
 
 BENCHES = {"offset": comparator.offset, "release": comparator.release, "overdrive": comparator.overdrive,
            "memory": comparator.memory, "startup": comparator.startup, "weights": capdac.weights,
-           "moving": dacsw.moving, "drive": dacsw.drive, "track": dacsw.track, "injection": dacsw.injection}
+           "moving": dacsw.moving, "drive": dacsw.drive, "track": dacsw.track, "injection": dacsw.injection,
+           "linearity": linearity.linearity, "transfer": linearity.transfer, "taps": rdac.taps,
+           "tapsettle": rdac.settle}
 
 
 def main(argv=None):

@@ -1,6 +1,7 @@
 from pathlib import Path
 
-from gumsar_sizer.measure import CODES, MeasureError, expect, flip_figures, log_lines, number, read_log
+from gumsar_sizer.measure import (CODES, MeasureError, choice, expect, fields, flip_figures, log_lines, missing_lines,
+                                  read_lsb, read_log, reading, tagged)
 
 # series of the moving bench; the still one holds the input level through the opening
 STILL = "still"
@@ -73,56 +74,10 @@ TRACK_FRAMES = (1, 2, 3, 4)
 INJECTION_LEVELS = (0.5, 255.5)
 
 
-def reading(path, word, line):
-    try:
-        return number(word, line)
-    except MeasureError as error:
-        raise MeasureError(f"{path}: {error}") from None
-
-
-def fields(path, line, count):
-    """The words of a tagged line after its tag; a line with any other number of words is garbled."""
-    words = line.split()
-    if len(words) != count + 1:
-        raise MeasureError(f"{path}: garbled line '{line.strip()}'")
-    return words[1:]
-
-
-def choice(path, word, line, choices, what):
-    """The number in word, which must be one of choices."""
-    value = reading(path, word, line)
-    if value not in choices:
-        raise MeasureError(f"{path}: unknown {what} {word} in '{line.strip()}'")
-    return choices[choices.index(value)]
-
-
 def plate_of(path, word, line):
     if word not in PLATES:
         raise MeasureError(f"{path}: unknown plate {word} in '{line.strip()}'")
     return word
-
-
-def tagged(lines, tag):
-    return [line for line in lines if line.split()[:1] == [tag]]
-
-
-def read_lsb(path, lines):
-    """One LSB in volts, from the line 'range LOW HIGH' that the deck echoed once."""
-    found = tagged(lines, "range")
-    if not found:
-        raise MeasureError(f"{path}: no input range")
-    if len(found) > 1:
-        raise MeasureError(f"{path}: two range lines")
-    low, high = (reading(path, word, found[0]) for word in fields(path, found[0], 2))
-    if not low < high:
-        raise MeasureError(f"{path}: empty input range from {low:g} to {high:g} V")
-    return (high - low) / CODES
-
-
-def missing_lines(path, what, names):
-    if names:
-        shown = ", ".join(names[:4]) + (f" and {len(names) - 4} more" if len(names) > 4 else "")
-        raise MeasureError(f"{path}: no {what} of {shown}")
 
 
 def drive(log):

@@ -1,6 +1,6 @@
 # gumsar-sizer
 
-gumsar-sizer sizes an 8-bit charge-redistribution SAR ADC on SKY130 for least layout area, with every corner and mismatch inside the cost. It writes the cell netlists and the layout that the sizes imply and hands them to sign-off. The converter is built from 3.3 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5), cap_mim_m3_1 and res_high_po, and is laid out whole. The cells in the tree so far are the auto-zeroed comparator, the capacitor array capdac and its input switch and bottom-plate drivers dacsw.
+gumsar-sizer sizes an 8-bit charge-redistribution SAR ADC on SKY130 for least layout area, with every corner and mismatch inside the cost. It writes the cell netlists and the layout that the sizes imply and hands them to sign-off. The converter is built from 3.3 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5), cap_mim_m3_1 and res_high_po, and is laid out whole. The cells in the tree so far are the auto-zeroed comparator, the capacitor array capdac, its input switch and bottom-plate drivers dacsw, and the resistor string with its tap selector rdac, which together with capdac and dacsw make up the DAC.
 
 ## Commands
 
@@ -43,7 +43,7 @@ The CACE datasheet is not built yet (plan:cace:datasheet on the pending list), a
 | src/gumsar_sizer | the command line; circuit.py (devices, cells with subcells, the SPICE writer); cells/ (the netlist, floorplan and layout hints of each cell); layout/ (footprints, row planner, router and Magic writer); kit/ (the kit's models and figures); measure/ (post-processing of the testbenches); sizer/ (charge equations and mismatch cost) |
 | design | the sizes (sizes.yaml) from which every view is built |
 | netlist | generated cell netlists, the schematic side of LVS |
-| benches | ngspice testbenches for sign-off, one folder for each cell (comparator, capdac, dacsw) |
+| benches | ngspice testbenches for sign-off, one folder for each cell (comparator, capdac, dacsw, rdac); the linearity testbench of the whole DAC is in benches/rdac |
 | signoff | sign-off configuration, the copy of the locked limits and the pending list |
 | tests | pytest tests, with cases (inputs written by the project), faults (planted patches) and layout (the GDS XOR script) |
 | doc | design review table, sizing notes and the reference manual of each cell |

@@ -12,7 +12,7 @@ The input switch has a dummy of half its channel on c1 for each device (xidn, xi
 | vss | ground | |
 | vref | reference input | 3.0 V, the high level of the plates d7 to d3 |
 | vin | analog input | 0 V to vref, sampled on c1 |
-| tap | analog input | tap of the resistor string for the LSB capacitor (driven by the testbench until rdac exists) |
+| tap | analog input | output of the resistor string rdac for the LSB capacitor |
 | smp | input | high while c1 follows vin |
 | conv | input | high from the first trial to the end of the conversion: c1 on vss and lsb on tap |
 | b7 to b3 | inputs | bits of the SAR register; a high bit puts its plate on vref |
