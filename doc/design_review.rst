@@ -26,7 +26,7 @@ First review
      - Magic's generator for cap_mim_m3_1 raises any side below 2.00 um to 2.00 um and only prints a message. A sizer that searches down to the 1 um rule minimum would netlist one size and draw another, and at 1 um the worst DNL of 20 samples is about 0.40 LSB.
      - LVS fails, DNL budget exceeded
      - The unit has a floor of 2.00 um in the sizer and the floorplan. Mismatch is judged as the worst of 254 codes in each of 20 samples (Budgets).
-     - The unit capacitor in design/sizes.yaml is 3.0 um, above the floor. The mismatch models read the floor from Magic's generator and refuse a unit of 1.999 um while they accept 2.00 um, and their unit test holds the major-carry step DNL(127) at 0.099 LSB standard deviation for 2.00 um units (section Mismatch models of *Sizing*). The lvs of capdac is not built yet (step 3).
+     - The unit capacitor in design/sizes.yaml is 3.0 um, above the floor. The mismatch models read the floor from Magic's generator and refuse a unit of 1.999 um while they accept 2.00 um, and their unit test holds the major-carry step DNL(127) at 0.099 LSB standard deviation for 2.00 um units (section Mismatch models of *Sizing*). The LVS of capdac passes, and the row dnl is met with 0.177 LSB, the worst of 20 samples at tt in the sign-off run of commit 139443a.
    * - R3
      - Opening a minimum auto-zero switch on 200 fF moves X by about 2.6 mV (0.53 LSB). The first stage needs about 170 ns to pass that step to its output, so a release only a few gate delays later leaves stage 2 holding under 1 % of it, and 0.6 VREF converts to 154.
      - offset and code_0p6 rows fail
@@ -51,7 +51,7 @@ First review
      - Dividing the residue at X by the drawn capacitor ratio reads about 15 % low, because the parasitic capacitance at X shrinks the residue. A true DNL of 0.57 LSB then reads 0.48 LSB and passes.
      - failing layout can pass
      - The residue is divided by the residue per LSB (one tap step) measured on the same netlist in the same run (Figures and how they are measured).
-     - Not built yet (step 4).
+     - The linearity testbench divides every residue by the step of x for one tap step, taken from the tap moving through seven steps in the same run, and prints it beside the drawn one (5.68 mV against 5.86 mV at tt in the sign-off run of commit 139443a). A unit test of the measurement package holds the transition errors to the measured step when it lies 15 % below the drawn one. The rows dnl, inl, dnl_corners and inl_corners are met (*rdac: resistor string and tap selector*, section Linearity of the DAC).
    * - R8
      - Ten cycles of a 1.000 MHz clock give exactly 100 kS/s against a minimum of 100 kS/s, so an interval of 10.000002 us between done edges already fails the rate row.
      - rate row can fail

@@ -6,8 +6,11 @@ folder=build/dac_transfer
 mkdir -p $folder
 sed "s|^foreach code CODES|foreach code $(seq -s ' ' 1 255)|" runs/dac_transfer.sp > $folder/transfer.sp
 sed -n '1,/^\[\[bench\]\]/p' signoff/sar_adc.toml | sed '$d' > $folder/transfer.toml
-printf '[[bench]]\nname = "linearity"\ndeck = "benches/rdac/linearity.sp"\n\n' >> $folder/transfer.toml
-printf '[[bench]]\nname = "transfer"\ndeck = "%s/transfer.sp"\nminutes = 60\n' $folder >> $folder/transfer.toml
+post='env PYTHONPATH=src python3 -m gumsar_sizer.measure'
+printf '[[bench]]\nname = "linearity"\ndeck = "benches/rdac/linearity.sp"\npost = "%s linearity"\n\n' "$post" \
+  >> $folder/transfer.toml
+printf '[[bench]]\nname = "transfer"\ndeck = "%s/transfer.sp"\npost = "%s transfer"\nminutes = 60\n' $folder "$post" \
+  >> $folder/transfer.toml
 signoff sim $folder/transfer.toml linearity --corner tt --samples 0 --out $folder/linearity
 signoff sim $folder/transfer.toml transfer --corner tt --samples 0 --out $folder/transfer
 PYTHONPATH=src python3 - $folder/linearity/spec/linearity/tt/run.log $folder/transfer/spec/transfer/tt/run.log <<'PY'
