@@ -31,7 +31,7 @@ First review
      - Opening a minimum auto-zero switch on 200 fF moves X by about 2.6 mV (0.53 LSB). The first stage needs about 170 ns to pass that step to its output, so a release only a few gate delays later leaves stage 2 holding under 1 % of it, and 0.6 VREF converts to 154.
      - offset and code_0p6 rows fail
      - The first stage is released first, each later release follows after at least five open-loop time constants of the stage before it at the slowest corner, and the input switch opens last. A sample cycle is added where the spacing needs it, and d7 moves only after the last release (Timing).
-     - Release testbench with rows comparator_release (residual at the design's release spacing) and comparator_spacing (each spacing at least five open-loop time constants of the stage released before it, measured after its release), and the offset row. After extraction comparator_release is met at every corner (0.042 LSB or less), but the spacings hold only 3.1 to 4.5 time constants, so comparator_spacing and comparator_spacing_ss_cold are on the pending list with their figures. code_0p6 with phases from sar_logic is not built yet (steps 5 and 6).
+     - Release testbench with rows comparator_release (residual at the design's release spacing) and comparator_spacing (each spacing at least five time constants of the one it follows, gap0 the closed-loop one of stage 1 after the input switch opens, gap1 and gap2 the open-loop one of the stage released before), and the offset row. In the sign-off run of commit 139443a comparator_release is at most 0.044 LSB at the three corners (0.067 LSB in comparator_release_ff_hot), and the spacings hold at least 6.59 time constants (ss_hot) and 6.62 in comparator_spacing_ss_cold. code_0p6 with phases from sar_logic is not built yet (steps 5 and 6).
    * - R4
      - An earlier plan returned each stage output to its auto-zero level in every bit cycle. Done through the auto-zero switch, this re-centres X after each trial, so every later bit is cleared and 0.6 VREF reads 128.
      - converter does not work
@@ -66,7 +66,7 @@ First review
      - The weight-swap fault was due with the array (step 3) but the dnl row only with the transition testbench (step 4). A fault must turn a passing item into a failing one and the locked pending list has no row for faults, so that landing would fail sign-off. The offset row likewise needs an array from its first landing.
      - CI fails at a landing
      - Step 3 adds the project's own row weights, which the swap fault fails, and step 4 adds the dnl entry. Step 1 measures offset against kit MIM devices in the testbench at the sized unit, and step 3 moves the testbench onto the extracted array (Order of work).
-     - This step measures offset against kit MIM devices in the testbench at the sized unit. The weights row comes with the array (step 3).
+     - The offset testbench runs on the extracted capdac. The row capdac_weights came with the array, and the fault swap_8c_16c fails it; the fault swap_8c_16c_linearity applies the same patch and fails dnl_corners, which came with the linearity testbench. Both are caught in the sign-off run of commit 139443a.
    * - R11
      - The locked rows of the brown-out monitor share names (current) with those of the converter, so one configuration that includes both limits files cannot be read.
      - CI fails or the stretch rows are hidden

@@ -3,6 +3,8 @@ import re
 import sys
 from pathlib import Path
 
+# rows named after a condition of a sign-off corner hold the same figure as their plain row at a crossing
+CONDITION = re.compile(r"_(tt_3v6|ff_hot|ss_cold|sf_cold)$")
 ROW = re.compile(r"^row (\w+), (met|missed)(?: on the schematic)?: (\S+) (\S*) ?\((at (?:most|least) [^)]*)\) at (\S+)")
 
 
@@ -20,7 +22,7 @@ def read(path):
 
 def main(logs):
     corners = {Path(log).parent.name: read(log) for log in logs}
-    names = sorted({name for rows in corners.values() for name in rows if not re.search(r"_(tt_3v6|ff_hot|ss_cold)$", name)})
+    names = sorted({name for rows in corners.values() for name in rows if not CONDITION.search(name)})
     print("| Row | Limit | " + " | ".join(corners) + " |")
     print("|---|---|" + "---|" * len(corners))
     for name in names:

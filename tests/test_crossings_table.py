@@ -26,7 +26,11 @@ def test_rows_and_misses(table, capsys):
 
 def test_rows_of_a_condition_are_left_out(table, capsys):
     table.main([str(CASES / "good" / "log")])
-    assert "comparator_offset_ff_hot" not in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "comparator_offset_ff_hot" not in out
+    assert "dacsw_injection_sf_cold" not in out
+    assert "dacsw_moving_ss_cold" not in out
+    assert "| dacsw_injection | at most 0.1 | 0.0247 |" in out
 
 
 def test_a_log_without_verdicts_fails(table):

@@ -347,7 +347,7 @@ def test_a_changed_model_file_misses_the_cache(copy, corners):
 
 def test_a_changed_sweep_misses_the_cache(found, corners, tmp_path, monkeypatch):
     kit.characterise(found, corners, tmp_path, progress=False)
-    monkeypatch.setattr(kit, "TABLE_LENGTHS", (0.5, 1.0))
+    monkeypatch.setattr("gumsar_sizer.kit.tables.TABLE_LENGTHS", (0.5, 1.0))
     changed = kit.characterise(found, corners, tmp_path, progress=False)
     assert changed["op"]["nfet"]["tt"]["lengths"] == [0.5, 1.0]
     assert len(list(tmp_path.glob("*.json"))) == 2
@@ -373,17 +373,17 @@ def test_a_failed_run_leaves_no_cache(found, corners, tmp_path, monkeypatch):
         return original(kit_, corner, device, folder)
 
     original = kit.op_table
-    monkeypatch.setattr(kit, "op_table", broken)
+    monkeypatch.setattr("gumsar_sizer.kit.tables.op_table", broken)
     with pytest.raises(spice.SpiceError, match="made to fail"):
         kit.characterise(found, corners, tmp_path, progress=False)
     assert not list(tmp_path.glob("*.json")) and not list(tmp_path.glob("*.part"))
 
 
 def test_a_short_sweep_fails(found, corners, tmp_path, monkeypatch):
-    monkeypatch.setattr(kit, "TABLE_STEP", 0.1)
+    monkeypatch.setattr("gumsar_sizer.kit.tables.TABLE_STEP", 0.1)
     deck, count = kit.op_deck(found, corners[0], "nfet")
-    monkeypatch.setattr(kit, "op_deck", lambda *args: (deck, count))
-    monkeypatch.setattr(kit, "TABLE_STEP", 0.05)
+    monkeypatch.setattr("gumsar_sizer.kit.tables.op_deck", lambda *args: (deck, count))
+    monkeypatch.setattr("gumsar_sizer.kit.tables.TABLE_STEP", 0.05)
     with pytest.raises(kit.KitError, match="points in the sweep"):
         kit.op_table(found, corners[0], "nfet", tmp_path)
 
