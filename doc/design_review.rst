@@ -26,12 +26,12 @@ First review
      - Magic's generator for cap_mim_m3_1 raises any side below 2.00 um to 2.00 um and only prints a message. A sizer that searches down to the 1 um rule minimum would netlist one size and draw another, and at 1 um the worst DNL of 20 samples is about 0.40 LSB.
      - LVS fails, DNL budget exceeded
      - The unit has a floor of 2.00 um in the sizer and the floorplan. Mismatch is judged as the worst of 254 codes in each of 20 samples (Budgets).
-     - The unit capacitor in design/sizes.yaml is 3.0 um, above the floor. The mismatch models read the floor from Magic's generator and refuse a unit of 1.999 um while they accept 2.00 um, and their unit test holds the major-carry step DNL(127) at 0.099 LSB standard deviation for 2.00 um units (section Mismatch models of *Sizing*). The LVS of capdac passes, and the row dnl is met with 0.177 LSB, the worst of 20 samples at tt in the sign-off run of commit 139443a.
+     - The unit capacitor in design/sizes.yaml is 3.0 um, above the floor. The mismatch models read the floor from Magic's generator and refuse a unit of 1.999 um while they accept 2.00 um, and their unit test holds the major-carry step DNL(127) at 0.099 LSB standard deviation for 2.00 um units (section Mismatch models of *Sizing*). The LVS of capdac passes, and the row dnl is met with 0.178 LSB, the worst of 20 samples at tt in the sign-off run of commit 8c59a3a.
    * - R3
      - Opening a minimum auto-zero switch on 200 fF moves X by about 2.6 mV (0.53 LSB). The first stage needs about 170 ns to pass that step to its output, so a release only a few gate delays later leaves stage 2 holding under 1 % of it, and 0.6 VREF converts to 154.
      - offset and code_0p6 rows fail
      - The first stage is released first, each later release follows after at least five open-loop time constants of the stage before it at the slowest corner, and the input switch opens last. A sample cycle is added where the spacing needs it, and d7 moves only after the last release (Timing).
-     - Release testbench with rows comparator_release (residual at the design's release spacing) and comparator_spacing (each spacing at least five time constants of the one it follows, gap0 the closed-loop one of stage 1 after the input switch opens, gap1 and gap2 the open-loop one of the stage released before), and the offset row. In the sign-off run of commit 139443a comparator_release is at most 0.044 LSB at the three corners (0.067 LSB in comparator_release_ff_hot), and the spacings hold at least 6.59 time constants (ss_hot) and 6.62 in comparator_spacing_ss_cold. code_0p6 with phases from sar_logic is not built yet (steps 5 and 6).
+     - Release testbench with rows comparator_release (residual at the design's release spacing) and comparator_spacing (each spacing at least five time constants of the one it follows, gap0 the closed-loop one of stage 1 after the input switch opens, gap1 and gap2 the open-loop one of the stage released before), and the offset row. In the sign-off run of commit 8c59a3a comparator_release is at most 0.045 LSB at the four corners (0.066 LSB in comparator_release_ff_hot), and the spacings hold at least 6.57 time constants (ss_hot) and 6.62 in comparator_spacing_ss_cold. code_0p6 with phases from sar_logic is not built yet (steps 5 and 6).
    * - R4
      - An earlier plan returned each stage output to its auto-zero level in every bit cycle. Done through the auto-zero switch, this re-centres X after each trial, so every later bit is cleared and 0.6 VREF reads 128.
      - converter does not work
@@ -51,7 +51,7 @@ First review
      - Dividing the residue at X by the drawn capacitor ratio reads about 15 % low, because the parasitic capacitance at X shrinks the residue. A true DNL of 0.57 LSB then reads 0.48 LSB and passes.
      - failing layout can pass
      - The residue is divided by the residue per LSB (one tap step) measured on the same netlist in the same run (Figures and how they are measured).
-     - The linearity testbench divides every residue by the step of x for one tap step, taken from the tap moving through seven steps in the same run, and prints it beside the drawn one (5.68 mV against 5.86 mV at tt in the sign-off run of commit 139443a). A unit test of the measurement package holds the transition errors to the measured step when it lies 15 % below the drawn one. The rows dnl, inl, dnl_corners and inl_corners are met (*rdac: resistor string and tap selector*, section Linearity of the DAC).
+     - The linearity testbench divides every residue by the step of x for one tap step, taken from the tap moving through seven steps in the same run, and prints it beside the drawn one (5.68 mV against 5.86 mV at tt in the sign-off run of commit 8c59a3a). A unit test of the measurement package holds the transition errors to the measured step when it lies 15 % below the drawn one. The rows dnl, inl, dnl_corners and inl_corners are met (*rdac: resistor string and tap selector*, section Linearity of the DAC).
    * - R8
      - Ten cycles of a 1.000 MHz clock give exactly 100 kS/s against a minimum of 100 kS/s, so an interval of 10.000002 us between done edges already fails the rate row.
      - rate row can fail
@@ -66,7 +66,7 @@ First review
      - The weight-swap fault was due with the array (step 3) but the dnl row only with the transition testbench (step 4). A fault must turn a passing item into a failing one and the locked pending list has no row for faults, so that landing would fail sign-off. The offset row likewise needs an array from its first landing.
      - CI fails at a landing
      - Step 3 adds the project's own row weights, which the swap fault fails, and step 4 adds the dnl entry. Step 1 measures offset against kit MIM devices in the testbench at the sized unit, and step 3 moves the testbench onto the extracted array (Order of work).
-     - The offset testbench runs on the extracted capdac. The row capdac_weights came with the array, and the fault swap_8c_16c fails it; the fault swap_8c_16c_linearity applies the same patch and fails dnl_corners, which came with the linearity testbench. Both are caught in the sign-off run of commit 139443a.
+     - The offset testbench runs on the extracted capdac. The row capdac_weights came with the array, and the fault swap_8c_16c fails it; the fault swap_8c_16c_linearity applies the same patch and fails dnl_corners, which came with the linearity testbench. Both are caught in the sign-off run of commit 8c59a3a.
    * - R11
      - The locked rows of the brown-out monitor share names (current) with those of the converter, so one configuration that includes both limits files cannot be read.
      - CI fails or the stretch rows are hidden
@@ -172,3 +172,33 @@ The findings are those of the section *Findings of the first crossing runs* of t
      - Toggling the comparator output moves the next flip by 0.10 LSB at tt, through the coupling of the output wiring into the input of stage 2, and the offset testbench cannot show it.
      - The layout keeps the output wiring away from the stored nodes (x, i2 and i3 are shielded by vss tracks), and the offset testbench starts each bisection step from the opposite decision.
      - Row comparator_memory (the shift of the flip between a previous decision of 0 and of 1), and the offset testbench.
+
+Findings of the review draw at the crossings of the DAC
+-------------------------------------------------------
+
+A review draw on the cells of commit 3fb24c0 ran the benches of the comparator, capdac and dacsw at crossing corners and with a seed of its own. It found the cases below. No design review of a changed plan was held for them, because neither the comparator's bias nor the sampling arrangement was changed; the switch widths are sizes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 27 34
+
+   * - ID
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - X1
+     - dacsw_injection is 0.114 LSB at sf with 3.6 V and -40 C and low passives, against at most 0.1 LSB, because the half-width dummy of the nfet takes back more channel charge than the switch leaves on c1 at the low end of the input range.
+     - The switch devices are 1.05 um wide with dummies of 0.42 um, 0.4 of their channel. The row is 0.080 LSB there, and the comparator-only residual at sf with 3.0 V and 125 C rises from 0.075 LSB to 0.092 LSB without mismatch (*dacsw: input switch and bottom-plate drivers*, section Injection of the input switch).
+     - The sign-off corner sf_cold, at which every row runs, with the row dacsw_injection_sf_cold, 0.080 LSB in the sign-off run of commit 8c59a3a. The crossing runs (*Crossing runs*).
+   * - X2
+     - dacsw_moving is 0.178 LSB at ss with 3.0 V and -40 C and high passives, against at most 0.125 LSB, and dacsw_aperture 59.6 ns there, against at most 60 ns.
+     - None yet. The aperture is 57.2 ns with the wider switch. The moving row needs about a quarter more current in stage 1 there, which breaks comparator_current at ss with 3.0 V and 125 C, or a smaller unit, which breaks the offset row at its 99 % quantile, or a stage 1 without its source diode, which breaks P3. The attempts are in *dacsw: input switch and bottom-plate drivers*, section Crossings and mismatch.
+     - Rows dacsw_moving_ss_cold and dacsw_aperture_ss_cold (ss_hot at -40 C); the first stands on the pending list with 0.183 LSB from the sign-off run of commit 8c59a3a, the second is met with 57.2 ns.
+   * - X3
+     - Under 20 mismatch samples at ss_hot, dacsw_aperture reaches 70.8 ns and dacsw_moving 0.141 LSB.
+     - None yet, for the reason of X2.
+     - `sh runs/moving_mismatch.sh ss_hot 6067 20` on the tree of commit 8c59a3a: 48.7 ns to 66.8 ns and 0.061 LSB to 0.141 LSB, on the pending list as miss:dacsw_aperture_mismatch_ss_hot and miss:dacsw_moving_mismatch_ss_hot.
+   * - X4
+     - comparator_current is 7.98 uA at ss with 3.0 V and 125 C and low passives, against at most 8 uA, met with 0.3 % to spare, and it spreads by a factor of 2.03 over the crossing set.
+     - None. The bias is unchanged, for the reason of X2.
+     - Row comparator_current_ff_hot (7.93 uA at ff with 3.0 V and 125 C in the sign-off run of commit 8c59a3a) and the crossing runs (7.98 uA at ss_3v0_hot_low).
