@@ -55,7 +55,7 @@ The same run on the cells of commit 72a3855, with the crossing set and script of
 | comparator_residual_corners | at most 0.1 | sf_3v0_hot | 0.075 | 0.092 |
 | offset_corners | at most 0.25 | sf_3v0_hot | 0.055 | 0.070 |
 
-The comparator current runs from 3.92 uA at ss_3v0_cold to 7.98 uA at ss_3v0_hot_low in both runs, a spread of 2.04, because the bias was not changed (*dacsw: input switch and bottom-plate drivers*, section Crossings and mismatch). The largest DNL, 0.261 LSB at sf_3v0_hot, and the DNL of 0.2 LSB or more at the other crossings at 125 C with sf and ff, lie within the limit of 0.5 LSB but well above the 0.1 LSB of the locked corners; their cause was not examined. The string current reaches 8.92 uA at the four crossings at -40 C with low passives (at most 10 uA). The auto-zero level of X keeps the first trial at least 0.18 V inside the rails (comparator_x_range at fs_3v0_cold).
+The comparator current runs from 3.92 uA at ss_3v0_cold to 7.98 uA at ss_3v0_hot_low in both runs, a spread of 2.04, because the bias was not changed (*dacsw: input switch and bottom-plate drivers*, section Crossings and mismatch). The largest DNL, 0.261 LSB at sf_3v0_hot, and the DNL of 0.2 LSB or more at the other crossings at 125 C with sf and ff, lie within the limit of 0.5 LSB but well above the 0.1 LSB of the locked corners. At sf_3v0_hot the linearity bench reads each of the weights d7 to d3 0.055 LSB to 0.090 LSB above its drawn value, against 0.005 LSB to 0.035 LSB at tt_3v0 (err_d7_lsb to err_d3_lsb in the same logs), about the same for each bit rather than in proportion to its weight. That points at X drifting between the two readings of each step at 125 C rather than at the weights themselves, but it was not examined further. The string current reaches 8.92 uA at the four crossings at -40 C with low passives (at most 10 uA). The auto-zero level of X keeps the first trial at least 0.18 V inside the rails (comparator_x_range at fs_3v0_cold).
 
 ## Mismatch at the worst crossings
 
