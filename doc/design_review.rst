@@ -166,7 +166,7 @@ The findings are those of the section *Findings of the first crossing runs* of t
      - Rows comparator_offset_ff_hot, comparator_residual_ff_hot, comparator_release_ff_hot, comparator_overdrive_ff_hot and comparator_current_ff_hot (ff_cold at 3.0 V and 125 C).
    * - P3
      - The trip point of the first stage, which is the auto-zero level of X, is 0.53 V at sf and 125 C, and the first trial at full-scale input takes X to -0.18 V.
-     - Stage 1 has a diode-connected nfet in its source, so that its trip point lies two gate-source voltages above vss, and its auto-zero switch is a transmission gate.
+     - The source of stage 1 is held about one gate-source voltage above vss, first by a diode-connected nfet and since the change of the first stage by a flipped voltage follower (V1 to V7 below), so that its trip point lies about two gate-source voltages above vss, and its auto-zero switch is a transmission gate.
      - Row comparator_x_range at every corner, and the crossing runs.
    * - P4
      - Toggling the comparator output moves the next flip by 0.10 LSB at tt, through the coupling of the output wiring into the input of stage 2, and the offset testbench cannot show it.
@@ -176,7 +176,7 @@ The findings are those of the section *Findings of the first crossing runs* of t
 Findings of the review draw at the crossings of the DAC
 -------------------------------------------------------
 
-A review draw on the cells of commit 3fb24c0 ran the benches of the comparator, capdac and dacsw at crossing corners and with a seed of its own. It found the cases below. No design review of a changed plan was held for them, because neither the comparator's bias nor the sampling arrangement was changed; the switch widths are sizes.
+A review draw on the cells of commit 3fb24c0 ran the benches of the comparator, capdac and dacsw at crossing corners and with a seed of its own. It found the cases below. X1 was mended by sizes alone. X2 to X4 led to a change of the first stage, which was reviewed before it was built and was not kept (next section).
 
 .. list-table::
    :header-rows: 1
@@ -192,7 +192,7 @@ A review draw on the cells of commit 3fb24c0 ran the benches of the comparator, 
      - The sign-off corner sf_cold, at which every row runs, with the row dacsw_injection_sf_cold, 0.080 LSB in the sign-off run of commit 8c59a3a. The crossing runs (*Crossing runs*).
    * - X2
      - dacsw_moving is 0.178 LSB at ss with 3.0 V and -40 C and high passives, against at most 0.125 LSB, and dacsw_aperture 59.6 ns there, against at most 60 ns.
-     - None yet. The aperture is 57.2 ns with the wider switch. The moving row needs about a quarter more current in stage 1 there, which breaks comparator_current at ss with 3.0 V and 125 C, or a smaller unit, which breaks the offset row at its 99 % quantile, or a stage 1 without its source diode, which breaks P3. The attempts are in *dacsw: input switch and bottom-plate drivers*, section Crossings and mismatch.
+     - None yet. The aperture is 57.2 ns with the wider switch. The moving row needs about a quarter more current in stage 1 there, which breaks comparator_current at ss with 3.0 V and 125 C, or a smaller unit, which breaks the offset row at its 99 % quantile, or a stage 1 without its source diode, which breaks P3. A first stage whose source is held by a flipped voltage follower met the row on the schematic and failed after extraction (V8). The attempts are in *dacsw: input switch and bottom-plate drivers*, section Crossings and mismatch.
      - Rows dacsw_moving_ss_cold and dacsw_aperture_ss_cold (ss_hot at -40 C); the first stands on the pending list with 0.183 LSB from the sign-off run of commit 8c59a3a, the second is met with 57.2 ns.
    * - X3
      - Under 20 mismatch samples at ss_hot, dacsw_aperture reaches 70.8 ns and dacsw_moving 0.141 LSB.
@@ -200,5 +200,52 @@ A review draw on the cells of commit 3fb24c0 ran the benches of the comparator, 
      - `sh runs/moving_mismatch.sh ss_hot 6067 20` on the tree of commit 8c59a3a: 48.7 ns to 66.8 ns and 0.061 LSB to 0.141 LSB, on the pending list as miss:dacsw_aperture_mismatch_ss_hot and miss:dacsw_moving_mismatch_ss_hot.
    * - X4
      - comparator_current is 7.98 uA at ss with 3.0 V and 125 C and low passives, against at most 8 uA, met with 0.3 % to spare, and it spreads by a factor of 2.03 over the crossing set.
-     - None. The bias is unchanged, for the reason of X2.
+     - None. The bias is unchanged, for the reason of X2. At the highest supply the row is missed (V7).
      - Row comparator_current_ff_hot (7.93 uA at ff with 3.0 V and 125 C in the sign-off run of commit 8c59a3a) and the crossing runs (7.98 uA at ss_3v0_hot_low).
+
+
+Review of the change to the first stage
+---------------------------------------
+
+X2 and X4 asked for a first stage, a bias or a sampling arrangement whose transconductance and current hold dacsw_aperture, dacsw_moving and comparator_current over the crossing set. The plan replaced the diode-connected nfet in the source of stage 1 by a flipped voltage follower (a sink nfet on s1 whose gate is driven from the drain of a follower nfet, the follower's gate on a stack of two diodes, both fed from pb), so that the input device keeps its whole transconductance while X keeps its auto-zero level, and cut the currents of stage 3, the replica and the latch driver to pay for it. One reviewer who had only the requirements and that plan worked cases on the kit's models at schematic level before the change was made, with `signoff sim` on the project's benches and with decks of its own. V1 to V6 are its findings. V7 and V8 were found while the change was built. The follower was not kept (V8), so the cell is that of commit 8c59a3a, and the fixes below are those that remain in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 27 34
+
+   * - ID
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - V1
+     - The release bench at ff with 3.0 V and 125 C reads an open-loop time constant of stage 1 of 1327 ns and a spacing ratio of 0.42, against at least 5. The three samples of o1 after the step of X creep by about 2.5 mV/us instead of settling.
+     - The follower and its sink were steady in that run. Stage 1 settled within 20 ns of the step, and the samples 40 ns apart saw only the drift of X by junction leakage at 125 C, which the higher gain of stage 1 carried to o1. A release bench that sampled 10 ns apart and subtracted the same samples of a run without the steps read the follower's stage 1 correctly, but with stage 1 of commit 8c59a3a it read the slewing step of stage 2 at ss_hot with -40 C as a time constant of 1459 ns (spacing ratio 0.41), so it was not kept either.
+     - Rows comparator_spacing, comparator_spacing_ss_cold and comparator_release, with the bench of commit 8c59a3a.
+   * - V2
+     - The plan alone adds 0.27 uA to 0.37 uA at 125 C and exceeds 8 uA at ss_3v0_hot_low and ff_3v0_hot. With the planned cuts the comparator still draws 7.53 uA at ff_3v0_hot on the schematic, above the 7.2 uA that leaves 10 % to spare.
+     - None kept. Further cuts were tried on the extracted cells (the latch driver's line nd and the line of stages 2 and 3 at half their current, the load of stage 3 of 1 um by 4 um and that of the replica of 0.5 um by 8 um). With stage 1 as in commit 8c59a3a they broke comparator_overdrive (0.180 LSB at sf_cold, 0.658 LSB at ss_hot with -40 C), comparator_spacing (4.66 at ss_hot, stage 2 at 129 ns) and comparator_residual (0.278 LSB in the worst of 20 samples at tt), in `signoff run signoff/sar_adc.toml` on a working tree of this change.
+     - Rows comparator_current and comparator_current_ff_hot_3v6 (V7).
+   * - V3
+     - With the plan, dacsw_moving is 0.122 LSB at ss_3v0_cold on the schematic, above the 0.1125 LSB that leaves 10 % to spare.
+     - With a sink of 1 um by 1 um (V5) the schematic read 0.098 LSB there. Not kept (V8).
+     - Row dacsw_moving_ss_cold, on the pending list.
+   * - V4
+     - In a stationary noise run of the closed auto-zero loop (switches replaced by noiseless resistors) the rms noise at X from 20 kHz rises from 0.42 mV to 0.68 mV at tt, mostly the flicker noise of the 0.5 um by 0.5 um stack and follower.
+     - Stack and follower devices of 2 um by 1 um and a 5 um MIM capacitor on the follower's gate line gave 0.48 mV, 0.40 mV and 0.58 mV from 100 Hz at tt, ss_3v0_cold and ss_3v0_hot_low, against 0.43 mV, 0.39 mV and 0.49 mV for the cell of commit 8c59a3a. Not kept (V8).
+     - No row. The noise runs were decks outside the project's benches, are not committed, and no hand calculation checks them, so they compare the two netlists only.
+   * - V5
+     - The follower is in triode at fs with 3.0 V and 125 C (86 mV across it against a saturation voltage of 97 mV), so s1 is held with 7 kohm to 9 kohm instead of 2.6 kohm.
+     - A sink of 1 um by 1 um instead of 4 um by 0.5 um raised its gate and left the follower in saturation. Stack and follower devices 2 um long then moved the comparator-only residual by 0.2 LSB at tt on the schematic, so they were 1 um long. Not kept (V8).
+     - None, the follower is not in the cell.
+   * - V6
+     - The auto-zero level of X lies 0.10 V to 0.12 V lower at sf and ff at 125 C, and comparator_x_range reads 0.275 V at sf_3v0_hot against 0.349 V before.
+     - None needed, the row was met. Not kept (V8).
+     - Row comparator_x_range.
+   * - V7
+     - The crossing set had no crossing at the highest supply with 125 C and low passives, where the current peaks. The cell draws 8.63 uA at ff and 8.74 uA at ss there (`signoff sim runs/crossings.toml current --corner ff_3v6_hot,ss_3v6_hot_low --samples 0` on the extracted cells of commit d6d6f30), above the limit of 8 uA.
+     - None yet. The crossings ff_3v6_hot and ss_3v6_hot_low join the crossing set, and the row comparator_current_ff_hot_3v6 holds ff_cold at 125 C in sign-off (8.63 uA on the cells of commit 8c59a3a in `signoff run signoff/sar_adc.toml`). The cuts of V2 met it (7.68 uA with the follower) but broke the rows named there.
+     - Row comparator_current_ff_hot_3v6, on the pending list, and the crossing runs.
+   * - V8
+     - With the follower, the extracted cell misses comparator_residual at every corner (0.28 LSB to 0.47 LSB), and comparator_overdrive by up to 0.56 LSB, though the schematic of the same netlist meets both at tt (0.057 LSB). After the release of stage 1, o1 falls by 200 mV within 100 ns at tt while X stays within 0.1 mV, because s1 moves by 9 mV. The extracted netlist couples o1 to s1 by 6.2 fF and, with s1, vg1 and fa1 shielded as quiet nets, o1 to pb by 3.2 fF, and every change of s1 or of the follower's lines is referred to the input with a gain of one.
+     - The follower was not kept. A first stage whose source is held by a follower needs its source, its lines and pb kept clear of o1 in the layout, and enough follower current to hold s1 through the swing of o1, which this change did not reach within the current limit.
+     - `signoff run signoff/sar_adc.toml` on working trees of this change, and a transient of o1, s1, fa1 and X after the release on the extracted cell at tt. The attempts are in *dacsw: input switch and bottom-plate drivers*, section Crossings and mismatch.

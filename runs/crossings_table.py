@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 # rows named after a condition of a sign-off corner hold the same figure as their plain row at a crossing
-CONDITION = re.compile(r"_(tt_3v6|ff_hot|ss_cold|sf_cold)$")
+CONDITION = re.compile(r"_(tt_3v6|ff_hot|ff_hot_3v6|ss_cold|sf_cold)$")
 ROW = re.compile(r"^row (\w+), (met|missed)(?: on the schematic)?: (\S+) (\S*) ?\((at (?:most|least) [^)]*)\) at (\S+)")
 
 

@@ -28,6 +28,7 @@ def test_rows_of_a_condition_are_left_out(table, capsys):
     table.main([str(CASES / "good" / "log")])
     out = capsys.readouterr().out
     assert "comparator_offset_ff_hot" not in out
+    assert "comparator_current_ff_hot_3v6" not in out
     assert "dacsw_injection_sf_cold" not in out
     assert "dacsw_moving_ss_cold" not in out
     assert "| dacsw_injection | at most 0.1 | 0.0247 |" in out

@@ -14,6 +14,7 @@ The crossings of process, supply and temperature that the locked corners do not 
 | ff_3v6_cold_high | ff | 3.6 V | -40 C | high |
 | ss_3v0_hot_low | ss | 3.0 V | 125 C | low |
 | ss_3v0_cold | ss | 3.0 V | -40 C | high |
+| ff_3v6_hot, ss_3v6_hot_low | ff, ss | 3.6 V | 125 C | low |
 
 ## Figures
 
