@@ -176,7 +176,7 @@ The findings are those of the section *Findings of the first crossing runs* of t
 Findings of the review draw at the crossings of the DAC
 -------------------------------------------------------
 
-A review draw on the cells of commit 3fb24c0 ran the benches of the comparator, capdac and dacsw at crossing corners and with a seed of its own. It found the cases below. X1 was mended by sizes alone. X2 to X4 led to a change of the first stage, which was reviewed before it was built and was not kept (next section).
+A review draw on the cells of commit 3fb24c0 ran the benches of the comparator, capdac and dacsw at crossing corners and with a seed of its own. It found the cases below. X1 was mended by sizes alone. X2 to X4 led to a change of the first stage, which one reviewer examined from its plan and which was not kept (next section).
 
 .. list-table::
    :header-rows: 1
@@ -207,7 +207,7 @@ A review draw on the cells of commit 3fb24c0 ran the benches of the comparator, 
 Review of the change to the first stage
 ---------------------------------------
 
-X2 and X4 asked for a first stage, a bias or a sampling arrangement whose transconductance and current hold dacsw_aperture, dacsw_moving and comparator_current over the crossing set. The plan replaced the diode-connected nfet in the source of stage 1 by a flipped voltage follower (a sink nfet on s1 whose gate is driven from the drain of a follower nfet, the follower's gate on a stack of two diodes, both fed from pb), so that the input device keeps its whole transconductance while X keeps its auto-zero level, and cut the currents of stage 3, the replica and the latch driver to pay for it. One reviewer who had only the requirements and that plan worked cases on the kit's models at schematic level before the change was made, with `signoff sim` on the project's benches and with decks of its own. V1 to V6 are its findings. V7 and V8 were found while the change was built. The follower was not kept (V8), so the cell is that of commit 8c59a3a, and the fixes below are those that remain in the project.
+X2 and X4 asked for a first stage, a bias or a sampling arrangement whose transconductance and current hold dacsw_aperture, dacsw_moving and comparator_current over the crossing set. The plan replaced the diode-connected nfet in the source of stage 1 by a flipped voltage follower (a sink nfet on s1 whose gate is driven from the drain of a follower nfet, the follower's gate on a stack of two diodes, both fed from pb), so that the input device keeps its whole transconductance while X keeps its auto-zero level, and cut the currents of stage 3, the replica and the latch driver to pay for it. One reviewer who had only the requirements and that plan worked cases on the kit's models at schematic level, with `signoff sim` on the project's benches and with decks of its own. V1 to V6 are its findings. V7 and V8 were found while the change was built. The follower was not kept (V8), so the cell is that of commit 8c59a3a, and the fixes below are those that remain in the project.
 
 .. list-table::
    :header-rows: 1
@@ -223,15 +223,15 @@ X2 and X4 asked for a first stage, a bias or a sampling arrangement whose transc
      - Rows comparator_spacing, comparator_spacing_ss_cold and comparator_release, with the bench of commit 8c59a3a.
    * - V2
      - The plan alone adds 0.27 uA to 0.37 uA at 125 C and exceeds 8 uA at ss_3v0_hot_low and ff_3v0_hot. With the planned cuts the comparator still draws 7.53 uA at ff_3v0_hot on the schematic, above the 7.2 uA that leaves 10 % to spare.
-     - None kept. Further cuts were tried on the extracted cells (the latch driver's line nd and the line of stages 2 and 3 at half their current, the load of stage 3 of 1 um by 4 um and that of the replica of 0.5 um by 8 um). With stage 1 as in commit 8c59a3a they broke comparator_overdrive (0.180 LSB at sf_cold, 0.658 LSB at ss_hot with -40 C), comparator_spacing (4.66 at ss_hot, stage 2 at 129 ns) and comparator_residual (0.278 LSB in the worst of 20 samples at tt), in `signoff run signoff/sar_adc.toml` on a working tree of this change.
+     - None kept. Further cuts were tried on the extracted cells (the latch driver's line nd and the line of stages 2 and 3 at half their current, the load of stage 3 of 1 um by 4 um and that of the replica of 0.5 um by 8 um). With stage 1 as in commit 8c59a3a they broke comparator_overdrive (0.180 LSB at sf_cold, 0.658 LSB at ss_hot with -40 C), comparator_spacing (4.66 at ss_hot with the release bench of V1, stage 2 at 129 ns) and comparator_residual (0.278 LSB in the worst of 20 samples at tt), in `signoff run signoff/sar_adc.toml` on a working tree of this change.
      - Rows comparator_current and comparator_current_ff_hot_3v6 (V7).
    * - V3
      - With the plan, dacsw_moving is 0.122 LSB at ss_3v0_cold on the schematic, above the 0.1125 LSB that leaves 10 % to spare.
-     - With a sink of 1 um by 1 um (V5) the schematic read 0.098 LSB there. Not kept (V8).
+     - With a sink of 1 um by 1 um (V5) the schematic read 0.094 LSB there. Not kept (V8).
      - Row dacsw_moving_ss_cold, on the pending list.
    * - V4
      - In a stationary noise run of the closed auto-zero loop (switches replaced by noiseless resistors) the rms noise at X from 20 kHz rises from 0.42 mV to 0.68 mV at tt, mostly the flicker noise of the 0.5 um by 0.5 um stack and follower.
-     - Stack and follower devices of 2 um by 1 um and a 5 um MIM capacitor on the follower's gate line gave 0.48 mV, 0.40 mV and 0.58 mV from 100 Hz at tt, ss_3v0_cold and ss_3v0_hot_low, against 0.43 mV, 0.39 mV and 0.49 mV for the cell of commit 8c59a3a. Not kept (V8).
+     - Upper diode and follower of 2 um by 2 um, lower diode of 4 um by 1 um and a 5 um MIM capacitor on the follower's gate line gave 0.48 mV, 0.40 mV and 0.58 mV from 100 Hz at tt, ss_3v0_cold and ss_3v0_hot_low, against 0.43 mV, 0.39 mV and 0.49 mV for the cell of commit 8c59a3a. Not kept (V8).
      - No row. The noise runs were decks outside the project's benches, are not committed, and no hand calculation checks them, so they compare the two netlists only.
    * - V5
      - The follower is in triode at fs with 3.0 V and 125 C (86 mV across it against a saturation voltage of 97 mV), so s1 is held with 7 kohm to 9 kohm instead of 2.6 kohm.
@@ -246,6 +246,6 @@ X2 and X4 asked for a first stage, a bias or a sampling arrangement whose transc
      - None yet. The crossings ff_3v6_hot and ss_3v6_hot_low join the crossing set, and the row comparator_current_ff_hot_3v6 holds ff_cold at 125 C in sign-off (8.63 uA on the cells of commit 8c59a3a in `signoff run signoff/sar_adc.toml`). The cuts of V2 met it (7.68 uA with the follower) but broke the rows named there.
      - Row comparator_current_ff_hot_3v6, on the pending list, and the crossing runs.
    * - V8
-     - With the follower, the extracted cell misses comparator_residual at every corner (0.28 LSB to 0.47 LSB), and comparator_overdrive by up to 0.56 LSB, though the schematic of the same netlist meets both at tt (0.057 LSB). After the release of stage 1, o1 falls by 200 mV within 100 ns at tt while X stays within 0.1 mV, because s1 moves by 9 mV. The extracted netlist couples o1 to s1 by 6.2 fF and, with s1, vg1 and fa1 shielded as quiet nets, o1 to pb by 3.2 fF, and every change of s1 or of the follower's lines is referred to the input with a gain of one.
+     - With the follower, the extracted cell misses comparator_residual at every corner (0.23 LSB to 0.47 LSB in two layouts) and comparator_overdrive (up to 0.56 LSB), though the schematic of the same netlist meets comparator_residual at tt (0.057 LSB). After the release of stage 1, o1 falls by 200 mV within 100 ns at tt while X stays within 0.1 mV, because s1 moves by 9 mV. The extracted netlist couples o1 to s1 by 6.2 fF, and with s1, vg1 and fa1 shielded as quiet nets still by 3.0 fF, with o1 to pb at 3.2 fF, and every change of s1 or of the follower's lines is referred to the input with a gain of one.
      - The follower was not kept. A first stage whose source is held by a follower needs its source, its lines and pb kept clear of o1 in the layout, and enough follower current to hold s1 through the swing of o1, which this change did not reach within the current limit.
      - `signoff run signoff/sar_adc.toml` on working trees of this change, and a transient of o1, s1, fa1 and X after the release on the extracted cell at tt. The attempts are in *dacsw: input switch and bottom-plate drivers*, section Crossings and mismatch.

@@ -112,7 +112,7 @@ The attempts, each at ss_3v0_cold unless given:
 | latch driver tail 2 um by 2 um, stage-3 load 1 um by 4 um, replica nfet 1.0 um by 0.5 um, to give current to stage 1 | `signoff sim runs/crossings.toml overdrive current --corner N --at vdd=3.0 --at temp=T --samples 0` on a copy of the tree of commit 72a3855 | not run, the run was cut off | not run | comparator current 9.06 uA at ss_3v0_hot_low, more and not less, which was not followed further; comparator_overdrive 0.045 LSB at ss_3v0_cold |
 | unit capacitor 2.5 um instead of 3.0 um (C1 of 0.71 times the area) | `signoff sim runs/crossings.toml moving current --corner ss_3v0_cold --at vdd=3.0 --at temp=-40 --samples 0` and `signoff sim signoff/sar_adc.toml offset --corner tt --samples 20` on a copy of the tree of commit 72a3855 | 0.108 LSB | 41.5 ns | the worst offset of 20 samples at tt is 0.164 LSB, met in this draw, but the worst of 20 of the C16/C1 term alone has its 99 % point at 0.255 LSB, over the offset limit of 0.25 LSB (`gumsar-sizer mismatch --unit 2.5 --segment 0.35 45`, 1000 draws, seed 7, against 0.215 LSB at 3.0 um), so the unit fails the quantile rule of the sizing |
 | stage 1 without its source diode (xan1 and xad1 with their sources on vss), on the schematic | `signoff sim runs/crossings.toml moving xrange --corner N --at vdd=V --at temp=T --samples 0 --schematic` on a copy of the tree of commit 72a3855 with the comparator netlist changed, against the same run without the change | 0.084 LSB, against 0.183 LSB | 32.1 ns, against 62.3 ns | comparator_x_range at sf with 3.0 V and 125 C: X falls to -0.253 V, against 0.349 V above vss with the diode (finding P3) |
-| stage 1 with its source held by a flipped voltage follower (sink 1 um by 1 um, follower and two-diode stack 0.5 um by 0.5 um, each fed by a 0.5 um by 4 um pfet from pb), with stage 3, the replica and the latch driver's tail and sink at half their current, on the schematic; the extracted runs had stack and follower of 2 um by 1 um and a 5 um MIM capacitor on the stack | `signoff sim runs/crossings.toml moving xrange current --corner ss_3v0_cold,fs_3v0_cold,ff_3v0_hot --schematic --samples 0`, and `signoff run signoff/sar_adc.toml` for the extracted cell, on working trees of this change | 0.094 LSB, against 0.206 LSB on the schematic of commit 8c59a3a | 34.0 ns, against 60.1 ns | nothing on the schematic; after extraction comparator_residual reads 0.28 LSB to 0.47 LSB at every corner and comparator_overdrive up to 0.56 LSB, because o1 couples into s1 and pb (finding V8 of *Design review*) |
+| stage 1 with its source held by a flipped voltage follower (sink 1 um by 1 um, follower and two-diode stack 0.5 um by 0.5 um, each fed by a 0.5 um by 4 um pfet from pb), with stage 3, the replica and the latch driver's tail and sink at half their current, on the schematic; the extracted runs had stack and follower of 2 um by 1 um and a 5 um MIM capacitor on the stack | `signoff sim runs/crossings.toml moving xrange current --corner ss_3v0_cold,fs_3v0_cold,ff_3v0_hot --schematic --samples 0`, and `signoff run signoff/sar_adc.toml` for the extracted cell, on working trees of this change | 0.094 LSB, against 0.206 LSB on the schematic of commit 8c59a3a | 34.0 ns, against 60.1 ns | nothing on the schematic; after extraction comparator_residual reads 0.23 LSB to 0.47 LSB at every corner and comparator_overdrive up to 0.56 LSB, because o1 couples into s1 and pb (finding V8 of *Design review*) |
 | latch driver line and the line of stages 2 and 3 at half their current, stage-3 load 1 um by 4 um, replica load 0.5 um by 8 um, with stage 1 as in commit 8c59a3a, extracted | `signoff run signoff/sar_adc.toml` on a working tree of this change | not judged, the run failed first on the rows at the right | not judged | comparator_overdrive 0.180 LSB at sf_cold and 0.658 LSB at ss_hot with -40 C, comparator_spacing 4.66 at ss_hot, comparator_residual 0.278 LSB in the worst of 20 samples at tt |
 
 The schematic run without the diode halves both figures, as the transconductance predicts, and breaks the rule that keeps the junctions on X reverse-biased. A smaller unit meets the row but costs offset, and more current in stage 1 meets it but breaks the current row at the other end of the range. The row therefore stands on the pending list as sar_adc:spec:dacsw_moving_ss_cold with 0.183 LSB. A first stage with its whole transconductance whose auto-zero level still keeps X clear of both rails was built as a flipped voltage follower in the source of stage 1 after a design review (section *Review of the change to the first stage* of *Design review*). It halved both rows on the schematic, but the follower's source and lines are nodes that the input sees with a gain of one, and the extracted cell lost the comparator-only residual through their couplings to o1, so it was not kept. A bias whose current varies less over temperature and the resistor's corners is not built. Between the unit, the first-stage bias and the offset, the choice is the sizer's (*gumsar-sizer architecture*, section Sizing), which holds each of these rows at the worst of the locked corners and of the crossing set.

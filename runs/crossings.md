@@ -72,11 +72,44 @@ The offset bench ran with 20 mismatch samples at the crossings where the compara
 
 At commit 694d359, with the cells of that commit, the worst residuals of 20 samples were 0.105 LSB at ff_3v0_hot and 0.099 LSB at ss_3v0_hot_low. The row comparator_residual holds its samples only at tt, where the worst of 20 is 0.038 LSB in the sign-off run of commit 8c59a3a. The wider switch raised the worst residual at both crossings, by 0.017 LSB at each. The case at sf_3v0_hot was not run with mismatch before, and it misses with the switch of 0.84 um as well. The misses are listed as miss:crossing_residual_mismatch.
 
+## The highest supply at 125 C
+
+The crossings ff_3v6_hot and ss_3v6_hot_low were added when the comparator's current was found to peak there (finding V7 of *Design review*). They ran on the tree of commit eb52d6a, whose cells are those of commit 8c59a3a, with the commands that runs/crossings.sh gives each crossing (`signoff sim runs/crossings.toml BENCHES --corner C --at vdd=3.6 --at temp=125 --samples 0 -j 1`, and the weights bench at 125 C alone), and the table from `python3 runs/crossings_table.py` on their two logs. The other sixteen crossings were not run again, because the cells are unchanged.
+
+| Row | Limit | ff_3v6_hot | ss_3v6_hot_low |
+|---|---|---|---|
+| capdac_weights | at most 0.1 | 0.0265 | 0.0265 |
+| comparator_current | at most 8 | 8.63 (missed) | 8.74 (missed) |
+| comparator_hold | at most 0.0625 | 0.0197 | 0.00238 |
+| comparator_memory | at most 0.0625 | 0 | 0 |
+| comparator_overdrive | at most 0.0625 | 0.0248 | 0.017 |
+| comparator_release | at most 0.1 | 0.0772 | 0.0663 |
+| comparator_residual_corners | at most 0.1 | 0.0932 | 0.0631 |
+| comparator_settling | at most 0.6 | 0.018 | 0.014 |
+| comparator_spacing | at least 5 | 12.8 | 11.7 |
+| comparator_startup | at least 1 | 8.34 | 8.82 |
+| comparator_startup_off | at least 0.3 | 0.651 | 0.713 |
+| comparator_x_range | at least 0 | 0.567 | 0.795 |
+| dacsw_aperture | at most 60 | 23.1 | 26 |
+| dacsw_injection | at most 0.1 | 0.0226 | 0.0146 |
+| dacsw_moving | at most 0.125 | 0.0234 | 0.0234 |
+| dacsw_settle | at most 0.125 | 0.00171 | 0.000704 |
+| dacsw_track | at most 0.125 | 1.79e-05 | 2.22e-05 |
+| dnl_corners | at most 0.5 | 0.191 | 0.11 |
+| inl_corners | at most 1 | 0.107 | 0.0567 |
+| offset_corners | at most 0.25 | 0.0703 | 0.0391 |
+| rdac_current | at most 10 | 7.95 | 8.49 |
+| rdac_settle | at most 0.125 | 0.000267 | 0.00024 |
+| rdac_taps | at most 0.05 | 0.00016 | 2.67e-05 |
+
+comparator_current is missed at both, by 0.63 uA and 0.74 uA, and over all eighteen crossings it runs from 3.92 uA (ss_3v0_cold) to 8.74 uA (ss_3v6_hot_low), a spread of 2.23. Every other row is met.
+
 ## Misses
 
 | Row | Crossings where it misses | Listed as |
 |---|---|---|
 | dacsw_moving | 0.183 LSB at ss_3v0_cold | sar_adc:spec:dacsw_moving_ss_cold |
+| comparator_current | 8.63 uA at ff_3v6_hot and 8.74 uA at ss_3v6_hot_low | sar_adc:spec:comparator_current_ff_hot_3v6 |
 | comparator_residual, 20 samples | 0.151 LSB at sf_3v0_hot (4 of 20 samples) and 0.122 LSB at ff_3v0_hot (2 of 20) | miss:crossing_residual_mismatch |
 
 ## Earlier runs
