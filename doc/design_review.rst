@@ -166,7 +166,7 @@ The findings are those of the section *Findings of the first crossing runs* of t
      - Rows comparator_offset_ff_hot, comparator_residual_ff_hot, comparator_release_ff_hot, comparator_overdrive_ff_hot and comparator_current_ff_hot (ff_cold at 3.0 V and 125 C).
    * - P3
      - The trip point of the first stage, which is the auto-zero level of X, is 0.53 V at sf and 125 C, and the first trial at full-scale input takes X to -0.18 V.
-     - The source of stage 1 is held about one gate-source voltage above vss, first by a diode-connected nfet and since the change of the first stage by a flipped voltage follower (V1 to V7 below), so that its trip point lies about two gate-source voltages above vss, and its auto-zero switch is a transmission gate.
+     - Stage 1 has a diode-connected nfet in its source, so that its trip point lies two gate-source voltages above vss, and its auto-zero switch is a transmission gate.
      - Row comparator_x_range at every corner, and the crossing runs.
    * - P4
      - Toggling the comparator output moves the next flip by 0.10 LSB at tt, through the coupling of the output wiring into the input of stage 2, and the offset testbench cannot show it.
@@ -243,7 +243,7 @@ X2 and X4 asked for a first stage, a bias or a sampling arrangement whose transc
      - Row comparator_x_range.
    * - V7
      - The crossing set had no crossing at the highest supply with 125 C and low passives, where the current peaks. The cell draws 8.63 uA at ff and 8.74 uA at ss there (`signoff sim runs/crossings.toml current --corner ff_3v6_hot,ss_3v6_hot_low --samples 0` on the extracted cells of commit d6d6f30), above the limit of 8 uA.
-     - None yet. The crossings ff_3v6_hot and ss_3v6_hot_low join the crossing set, and the row comparator_current_ff_hot_3v6 holds ff_cold at 125 C in sign-off (8.63 uA on the cells of commit 8c59a3a in `signoff run signoff/sar_adc.toml`). The cuts of V2 met it (7.68 uA with the follower) but broke the rows named there.
+     - None yet. The crossings ff_3v6_hot and ss_3v6_hot_low join the crossing set, and the row comparator_current_ff_hot_3v6 holds ff_cold at 125 C in sign-off (8.63 uA in the sign-off run of commit eb52d6a, whose cells are those of commit 8c59a3a). The cuts of V2 met it (7.68 uA with the follower) but broke the rows named there.
      - Row comparator_current_ff_hot_3v6, on the pending list, and the crossing runs.
    * - V8
      - With the follower, the extracted cell misses comparator_residual at every corner (0.23 LSB to 0.47 LSB in two layouts) and comparator_overdrive (up to 0.56 LSB), though the schematic of the same netlist meets comparator_residual at tt (0.057 LSB). After the release of stage 1, o1 falls by 200 mV within 100 ns at tt while X stays within 0.1 mV, because s1 moves by 9 mV. The extracted netlist couples o1 to s1 by 6.2 fF, and with s1, vg1 and fa1 shielded as quiet nets still by 3.0 fF, with o1 to pb at 3.2 fF, and every change of s1 or of the follower's lines is referred to the input with a gain of one.

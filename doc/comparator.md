@@ -133,7 +133,7 @@ All figures are from the extracted comparator, capdac and dacsw, from `signoff r
 
 In the sign-off run of commit 8c59a3a (`signoff run signoff/sar_adc.toml` after `make all`), whose input switch has devices of 1.05 um instead of 0.84 um and which adds the corner sf_cold (sf at 3.6 V and -40 C, low passives), every comparator row is met at the four corners. The rows that the switch moves have these figures there: offset 0.102 LSB and comparator_residual 0.038 LSB as the worst of 20 samples at tt, comparator_residual_corners 0.011 LSB, 0.027 LSB, 0.014 LSB and 0.014 LSB at tt, ss_hot, ff_cold and sf_cold, offset_corners 0.008 LSB at all four, comparator_residual_ff_hot 0.078 LSB, comparator_offset_ff_hot 0.055 LSB and comparator_overdrive_ff_hot 0.031 LSB. The others lie within 0.005 of the table in their unit (0.02 for comparator_spacing), and at sf_cold the current is 5.24 uA, the spacing 11.6 and x_range 0.84 V. The switch's step at mid-scale adds to the comparator-only residual (*dacsw: input switch and bottom-plate drivers*, section Injection of the input switch).
 
-At the highest supply with 125 C and low passives, which the locked corners do not reach, the comparator draws 8.63 uA on the cells of commit 8c59a3a (row comparator_current_ff_hot_3v6, ff_cold at 125 C, `signoff run signoff/sar_adc.toml` after `make all`), over the limit of 8 uA, because the bias rises with temperature and falls with the resistor's corner and the short loads draw more at 3.6 V. The row stands on the pending list (finding V7 of *Design review*).
+At the highest supply with 125 C and low passives, which the locked corners do not reach, the comparator draws 8.63 uA in the sign-off run of commit eb52d6a, whose cells are those of commit 8c59a3a (row comparator_current_ff_hot_3v6, ff_cold at 125 C, `signoff run signoff/sar_adc.toml` after `make all`), over the limit of 8 uA, because the bias rises with temperature and falls with the resistor's corner and the short loads draw more at 3.6 V. The row stands on the pending list (finding V7 of *Design review*).
 
 comparator_residual is the flip input less VREF W(d7)/W(C1), with both weights from steps of the plates in the same run, so it holds the injection that C1 floating leaves (section Offset storage with C1 floating) and no mismatch of the array. The offset figure holds the mismatch of the 16-unit group against C1 in the extracted capdac, whose standard deviation is about 0.05 LSB (section Weights of *Capacitor array*). The least spacing ratio at ss_hot, 6.59, is that of gap0 to the closed-loop time constant of stage 1 with C1 floating (68.3 ns), and at ss_hot with -40 C, 6.62, that of gap2 to the step through stage 2 (90.6 ns). The comparator current at ff_cold with 3.0 V and 125 C lies 0.07 uA under its row, because stage 1 carries the current that the aperture row of dacsw needs.
 
